@@ -1,0 +1,11 @@
+# spurcal
+ROOT := $(abspath .)
+BUILD := $(ROOT)/build
+
+.PHONY: all main test clean
+all: main
+
+-include mk/*.mk
+
+clean:
+	rm -rf build spec
