@@ -1,0 +1,3 @@
+.subckt bias_ref vdd vrf_aux vss iref vcas icmp idacp idacd
+r1 vdd vss 1k
+.ends

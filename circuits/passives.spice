@@ -1,0 +1,45 @@
+* spurcal lumped transformers: interstage and output balun, Q = 10 at 2.5 GHz, k = 0.7
+* Each primary is two centre-tapped halves coupled at 0.9. The half-to-half coupling across
+* the balun (0.682) and the interstage (0.665) gives k = 0.7 between whole windings, and the series
+* loss of each half is w0 x L_diff / (2 Q), so the whole winding has Q = 10.
+
+.subckt passives drvp drvn vrf_drv gp gn vgct psp psn vrf_ps rf_out vss
+
+* interstage, 4 nH : 4 nH differential
+lip drvp nip 1.053n
+rip nip vrf_drv 3.14
+lin vrf_drv nin 1.053n
+rin nin drvn 3.14
+lsp gp nsp 1.053n
+rsp nsp vgct 3.14
+lsn vgct nsn 1.053n
+rsn nsn gn 3.14
+kiab lip lin 0.9
+kisn lsp lsn 0.9
+kipp lip lsp 0.665
+kipn2 lip lsn 0.665
+kinp lin lsp 0.665
+kinn lin lsn 0.665
+
+* interstage tuning, with the driver drains and the power-stage gates
+xcip drvp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcin drvn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcsp gp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+
+* output balun, 7.1 nH differential primary to 1.5 nH secondary into 50 ohm
+lop psp nop 1.868n
+rop nop vrf_ps 5.58
+lon vrf_ps non 1.868n
+ron non psn 5.58
+los rf_out nos 1.5n
+ros nos vss 2.36
+kopn lop lon 0.9
+kops lop los 0.682
+kons lon los 0.682
+
+* balun tuning
+xcop psp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcon psn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcos rf_out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends passives

@@ -1,0 +1,28 @@
+* spurcal power stage: differential cascode array with its replica and bias device
+* Fingers are 5 um wide with shared diffusion, so ad/as = 0.15 um x W and pd/ps = W + 0.3 um x nf.
+
+.subckt power_stage gp gn dp dn vcas ibias vgct irep cal_done vss
+
+* common-source array, 4 x replica width
+xcsp sp gp vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=45 as=45 pd=318 ps=318
+xcsn sn gn vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=45 as=45 pd=318 ps=318
+
+* cascodes, thick oxide for the 5.5 V drain peak
+xcap dp vcas sp vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=60 ad=45 as=45 pd=318 ps=318
+xcan dn vcas sn vss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=60 ad=45 as=45 pd=318 ps=318
+
+* replica, 150 um for 22 um2 of gate area
+xrcs rs ibias vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=22.5 as=22.5 pd=159 ps=159
+xrca irep rcg rs vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=30 ad=22.5 as=22.5 pd=159 ps=159
+
+* replica cascode gate, pulled to vss once calibrated
+xrr vcas rcg vss sky130_fd_pr__res_high_po_0p35 l=60
+xrsw rcg cal_done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* bias device, 14 um2 against the replica it must track
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=14.4 as=14.4 pd=103.2 ps=103.2
+
+* bias to the interstage centre tap, RC low-pass
+xrct ibias vgct vss sky130_fd_pr__res_high_po_0p35 l=10
+xcct vgct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends power_stage

@@ -1,0 +1,67 @@
+* spurcal top: analog core with its logic buffers, and the whole IP with cal_ctrl
+
+.subckt spurcal rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss clk rst_n iref cal_done cal_err
+xcore rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss iref cmp
++ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf cal_done spurcal_core
+xlogic vdd vss clk rst_n cmp lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5
++ lhalf cal_done cal_err cal_ctrl
+.ends spurcal
+
+* The RF benches drive lp*, ld*, lhalf and ldone from held logic levels in place of cal_ctrl.
+.subckt spurcal_core rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss iref cmp
++ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone
+
+* bias
+xref vdd vrf_aux vss iref vcas icmp idacp idacd bias_ref
+xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* logic buffers to the DAC switches
+xbp0 lp0 vss vss vdd vdd bp0 sky130_fd_sc_hd__buf_2
+xbp1 lp1 vss vss vdd vdd bp1 sky130_fd_sc_hd__buf_2
+xbp2 lp2 vss vss vdd vdd bp2 sky130_fd_sc_hd__buf_2
+xbp3 lp3 vss vss vdd vdd bp3 sky130_fd_sc_hd__buf_2
+xbp4 lp4 vss vss vdd vdd bp4 sky130_fd_sc_hd__buf_2
+xbp5 lp5 vss vss vdd vdd bp5 sky130_fd_sc_hd__buf_2
+xbph lhalf vss vss vdd vdd bph sky130_fd_sc_hd__buf_2
+xbd0 ld0 vss vss vdd vdd bd0 sky130_fd_sc_hd__buf_2
+xbd1 ld1 vss vss vdd vdd bd1 sky130_fd_sc_hd__buf_2
+xbd2 ld2 vss vss vdd vdd bd2 sky130_fd_sc_hd__buf_2
+xbd3 ld3 vss vss vdd vdd bd3 sky130_fd_sc_hd__buf_2
+xbd4 ld4 vss vss vdd vdd bd4 sky130_fd_sc_hd__buf_2
+xbd5 ld5 vss vss vdd vdd bd5 sky130_fd_sc_hd__buf_2
+xbdn ldone vss vss vdd vdd bdone sky130_fd_sc_hd__buf_2
+
+* DACs; the driver's runs at twice the unit and has no half cell
+xdacp vdd vss idacp bp0 bp1 bp2 bp3 bp4 bp5 bph ibps idac6
+xdacd vdd vss idacd bd0 bd1 bd2 bd3 bd4 bd5 vss ibdrv idac6
+
+* calibration comparator
+xcmp vdd vrf_aux vss irep icmp cmp comparator
+
+* RF path
+xdrv rf_inp rf_inn ddp ddn vcas ibdrv vss driver
+xps gp gn pdp pdn vcas ibps vgct irep bdone vss power_stage
+xpas ddp ddn vrf_drv gp gn vgct pdp pdn vrf_ps rf_out vss passives
+
+* estimated wire loads, 0.1 fF/um of route
+cw_ibps ibps vss 20f
+cw_ibdrv ibdrv vss 20f
+cw_irep irep vss 30f
+cw_icmp icmp vss 20f
+cw_idacp idacp vss 20f
+cw_idacd idacd vss 20f
+cw_vcas vcas vss 50f
+cw_cmp cmp vss 10f
+cw_ddp ddp vss 30f
+cw_ddn ddn vss 30f
+cw_gp gp vss 30f
+cw_gn gn vss 30f
+cw_pdp pdp vss 50f
+cw_pdn pdn vss 50f
+
+* supply decoupling
+xcdvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdrd vrf_drv vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdrp vrf_ps vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcdra vrf_aux vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+.ends spurcal_core
