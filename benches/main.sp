@@ -1,0 +1,44 @@
+spurcal main bench: power-up, calibration, then a small 2.5 GHz tone
+.include $ROOT/circuits/spurcal.spice
+.include $ROOT/circuits/cal_ctrl.spice
+
+* supplies, 1 us ramps
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvdrv vrf_drv 0 pwl(0 0 1u {vrf})
+vvps vrf_ps 0 pwl(0 0 1u {vrf})
+vvaux vrf_aux 0 pwl(0 0 1u {vrf})
+
+* reference current: 50 uA source with 10 Mohm and 2 pF of its own
+iiref 0 irefs pwl(0 0 1u 50u)
+riref irefs 0 10meg
+ciref irefs 0 2p
+viref irefs iref 0
+
+* 10 MHz clock and reset through 100 ohm, 300 ps edges
+vclk clks 0 pulse(0 {vdd} 0.5u 300p 300p 49.7n 100n)
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 1.5u 0 1.5003u {vdd})
+rrst rsts rst_n 100
+
+* DC-coupled 50 ohm differential source, 5 mV per side from 12.1 us
+vsp srcp 0 dc 0 sin(0 5m 2.5g 12.1u)
+vsn srcn 0 dc 0 sin(0 -5m 2.5g 12.1u)
+rsp srcp rf_inp 25
+rsn srcn rf_inn 25
+rload rf_out 0 50
+
+xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 clk rst_n iref cal_done cal_err spurcal
+
+* time-step guide: its corners hold the step to 8 ps while the tone runs
+vstep step 0 pulse(0 1 12.1u 8p 8p 0 16p)
+rstep step 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rst_n) v(cal_done) v(cal_err) v(rf_out) v(srcp) v(srcn) i(viref) i(vvdd) i(vvdrv) i(vvps) i(vvaux) v(xdut.lp0) v(xdut.lp1) v(xdut.lp2) v(xdut.lp3) v(xdut.lp4) v(xdut.lp5)
+tran 1n 12.13u
+wrdata main.dat v(rst_n) v(cal_done) v(cal_err) v(rf_out) v(srcp) v(srcn) i(viref) i(vvdd) i(vvdrv) i(vvps) i(vvaux) v(xdut.lp0) v(xdut.lp1) v(xdut.lp2) v(xdut.lp3) v(xdut.lp4) v(xdut.lp5)
+.endc
+.end

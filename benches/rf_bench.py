@@ -1,0 +1,177 @@
+"""RF command benches: trim search on the transistor comparator, then S-parameters or a power sweep.
+
+Usage: python3 benches/rf_bench.py sparam|power
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import meas  # noqa: E402
+
+OFFSET = 8
+TONE = 2.5e9
+SOURCE_OHM = 50.0
+LOAD_OHM = 50.0
+SWEEP_DBM = np.arange(-30.0, -3.0, 1.0)
+SUPPLIES = ("vvdd", "vvdrv", "vvps", "vvaux")
+DRAINS = ("xdut.pdp", "xdut.pdn", "xdut.ddp", "xdut.ddn")
+
+CIRCUIT = """\
+.include {header}
+.include {netlist}
+.include {root}/circuits/spurcal.spice
+.param code_ps=32 code_drv=0 half=0 done=0 vs=0.001
+
+* supplies and reference
+vvdd vdd 0 {{vdd}}
+vvdrv vrf_drv 0 {{vrf}}
+vvps vrf_ps 0 {{vrf}}
+vvaux vrf_aux 0 {{vrf}}
+iiref 0 iref 50u
+riref iref 0 10meg
+
+* codes held as logic levels
+{levels}
+vlhalf lhalf 0 {{vdd*half}}
+vldone ldone 0 {{vdd*done}}
+
+xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 iref cmp
++ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone spurcal_core
+"""
+
+SEARCH = """\
+let code = 0
+let weight = 32
+while weight >= 1
+  let trial = code + weight
+  alterparam code_ps = $&trial
+  reset
+  op
+  if v(cmp) < {threshold}
+    let code = trial
+  end
+  let weight = floor(weight / 2)
+end
+let final = code + {offset}
+echo "trim code_ps = $&code"
+alterparam code_ps = $&code
+alterparam code_drv = $&final
+alterparam half = 1
+alterparam done = 1
+reset
+"""
+
+
+def levels():
+    lines = []
+    for bit in range(6):
+        lines.append(f"vlp{bit} lp{bit} 0 {{vdd*(floor(code_ps/{1 << bit})-2*floor(code_ps/{2 << bit}))}}")
+        lines.append(f"vld{bit} ld{bit} 0 {{vdd*(floor(code_drv/{1 << bit})-2*floor(code_drv/{2 << bit}))}}")
+    return "\n".join(lines)
+
+
+def deck(sources, analysis):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return "\n".join([
+        f"spurcal {sys.argv[1]} bench",
+        CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       root=ROOT, levels=levels()),
+        sources,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        SEARCH.format(threshold=vdd / 2, offset=OFFSET),
+        analysis,
+        ".endc",
+        ".end",
+    ])
+
+
+def run(text, name):
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = work / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+        raise meas.MeasError(f"ngspice failed on {path}, see {name}.log")
+    values = meas.parse_log_values(result.stdout, ["trim code_ps"])
+    code = int(values["trim code_ps"])
+    if not 1 <= code <= 63 - OFFSET:
+        raise meas.MeasError(f"trim search ended at code {code}, outside 1 to {63 - OFFSET}")
+    return work, code
+
+
+def sparam():
+    ports = "\n".join([
+        "vp1 rf_inp 0 dc 0 ac 1 portnum 1 z0 25",
+        "vp2 rf_inn 0 dc 0 ac 1 portnum 2 z0 25",
+        "vp3 rf_out 0 dc 0 ac 1 portnum 3 z0 50",
+    ])
+    names = " ".join(f"S_{row}_{col}" for row in "123" for col in "123")
+    work, code = run(deck(ports, f"sp lin 100 0.1g 10g\nwrdata sparam.dat {names}"), "sparam")
+    data = meas.read_wrdata(work / "sparam.dat")
+    freq = data["scale"]
+    s11, s12, s21, s22 = meas.differential_to_single(
+        {f"{row}{col}": data[f"S_{row}_{col}"] for row in "123" for col in "123"})
+    k_min, delta_max = meas.stability_figures(freq, s11, s12, s21, s22)
+    gain = 20 * np.log10(abs(np.interp(TONE, freq, s21.real) + 1j * np.interp(TONE, freq, s21.imag)))
+    print(f"gain_db = {gain:.3f}")
+    print(f"k_min = {k_min:.4f}")
+    print(f"delta_max = {delta_max:.4f}")
+    print(f"code_ps = {code}")
+
+
+def power():
+    sources = "\n".join([
+        "vsp srcp 0 dc 0 sin(0 {vs/2} 2.5g)",
+        "vsn srcn 0 dc 0 sin(0 {-vs/2} 2.5g)",
+        "rsp srcp rf_inp 25",
+        "rsn srcn rf_inn 25",
+        "rload rf_out 0 50",
+        "vstep step 0 pulse(0 1 0 8p 8p 0 16p)",
+        "rstep step 0 1meg",
+    ])
+    saves = " ".join(["v(rf_out)", "v(srcp)", "v(srcn)"] + [f"i({name})" for name in SUPPLIES]
+                     + [f"v({node})" for node in DRAINS])
+    steps = []
+    for index, pin in enumerate(SWEEP_DBM):
+        vs = np.sqrt(8 * SOURCE_OHM * meas.watts(pin))
+        steps += [f"alterparam vs = {vs:.6e}", "reset", "tran 10p 24n 0 10p",
+                  f"wrdata power{index}.dat {saves}"]
+    work, code = run(deck(sources, f"save {saves}\n" + "\n".join(steps)), "power")
+
+    vrf = float(os.environ["SIGNOFF_VRF"])
+    volts = {"vvdd": float(os.environ["SIGNOFF_VDD"]), "vvdrv": vrf, "vvps": vrf, "vvaux": vrf}
+    pout, pae, peak = [], [], []
+    for index, pin in enumerate(SWEEP_DBM):
+        data = meas.read_wrdata(work / f"power{index}.dat")
+        t = data["scale"]
+        last = t >= t[-1] - 8e-9
+        vout = meas.tone_phasor(t[last], data["v(rf_out)"].real[last], TONE, 20)
+        p_load = meas.sine_power(vout, LOAD_OHM)
+        supplies = [(volts[name], meas.window_mean(t, data[f"i({name})"].real, t[-1] - 8e-9, t[-1]))
+                    for name in SUPPLIES]
+        pout.append(meas.dbm(p_load))
+        pae.append(meas.pae_pct(p_load, meas.watts(pin), supplies))
+        peak.append(max(data[f"v({node})"].real[last].max() for node in DRAINS))
+    p1db_out, p1db_in, _ = meas.p1db(SWEEP_DBM, np.array(pout))
+    print(f"p1db_dbm = {p1db_out:.3f}")
+    print(f"pae_pct = {np.interp(p1db_in, SWEEP_DBM, pae):.3f}")
+    print(f"drain_peak_v = {np.interp(p1db_in, SWEEP_DBM, peak):.3f}")
+    print(f"code_ps = {code}")
+
+
+if __name__ == "__main__":
+    try:
+        {"sparam": sparam, "power": power}[sys.argv[1]]()
+    except (meas.MeasError, KeyError, IndexError, OSError) as err:
+        print(f"rf_bench: {err!r}", file=sys.stderr)
+        sys.exit(1)
