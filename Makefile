@@ -2,8 +2,14 @@
 ROOT := $(abspath .)
 BUILD := $(ROOT)/build
 
-.PHONY: all main test clean
-all: main
+.DEFAULT_GOAL := main
+.PHONY: all build main test clean
+
+all: build
+
+# main job: calibration and a small tone at the typical corner
+main: build
+	signoff sim signoff/spurcal.toml main --corner tt
 
 -include mk/*.mk
 
