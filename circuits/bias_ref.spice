@@ -1,3 +1,48 @@
+* bias_ref: self-biased reference, iref mirrors and RF cascode gate
 .subckt bias_ref vdd vrf_aux vss iref vcas icmp idacp idacd
-r1 vdd vss 1k
-.ends
+
+* beta multiplier
+xpa pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short L keeps Vsg low at ss_cold
+xpb ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches pa
+xna ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 12 uA
+xnb0 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight copies of na, K = 8
+xnb1 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight copies of na, K = 8
+xnb2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight copies of na, K = 8
+xnb3 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight copies of na, K = 8
+xnb4 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight copies of na, K = 8
+xnb5 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight copies of na, K = 8
+xnb6 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight copies of na, K = 8
+xnb7 pg ng rs vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight copies of na, K = 8
+xrref rs vss vss sky130_fd_pr__res_high_po w=1 l=20 $ sets 12 uA, probed for start-up
+
+* start-up, off once ng is up
+xsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well below su3
+xsu2 vdd su ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks ng from vdd
+xsu3 su ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of na, holds su low
+
+* cascode gate of the iref mirrors
+xpn vcn pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of pa
+xrcn vcn nq vss sky130_fd_pr__res_high_po w=1 l=80 $ about 0.3 V of main-device Vds
+xnq nq nq vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode density at 12 uA
+
+* iref mirrors, low-voltage cascode
+xnmin sin iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
+xncin iref vcn sin vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
+xnmcmp scmp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
+xnccmp icmp vcn scmp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
+xnmdp sdp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
+xncdp idacp vcn sdp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
+xnmdd0 sdd0 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
+xncdd0 idacd vcn sdd0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
+xnmdd1 sdd1 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
+xncdd1 idacd vcn sdd1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
+
+* RF cascode gate from vrf_aux
+xnv nvd ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of na
+xnvc pv vdd nvd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeps vrf_aux off nv
+xpv1a pv pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long L, flat over vrf_aux
+xpv1b pv pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half of the diode
+xpv2 vcas pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the sink current
+xnd1 vcas vcas nd vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ density near the flat-TC point
+xnd2 nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches nd1
+.ends bias_ref
