@@ -9,8 +9,17 @@
 .subckt cal_ctrl vdd vss clk rst_n cmp cp0 cp1 cp2 cp3 cp4 cp5 cd0 cd1 cd2 cd3
 + cd4 cd5 half_en cal_done cal_err
 
+* Start-up reset
+* Icarus misses a reset that is already low at time 0, and the logic would
+* stay unknown until a clock edge came during reset. The logic therefore sees
+* rst_n high for the first nanosecond and low for the next, then rst_n itself.
+vboot_set boot_set vss pwl(0 {vdd} 1n {vdd} 1.01n 0)
+vboot_clear boot_clear vss pwl(0 {vdd} 1n {vdd} 1.01n 0 2n 0 2.01n {vdd})
+brst_boot rst_boot vss v = max(v(boot_set, vss), min(v(boot_clear, vss),
++ v(rst_n, vss)))
+
 * Inputs
-ain [%vd(clk vss) %vd(rst_n vss) %vd(cmp vss)] [clk_d rst_n_d cmp_d]
+ain [%vd(clk vss) %vd(rst_boot vss) %vd(cmp vss)] [clk_d rst_n_d cmp_d]
 + cal_ctrl_in
 
 * Logic

@@ -1,12 +1,8 @@
-// Bias calibration controller for the power stage and the driver.
-//
-// After reset we wait 64 clock cycles for the bias reference, then check that
-// the comparator reads low at code 1 and high at code 63, and run a 6-bit SAR
-// on the power-stage code, MSB first. Every step takes 4 cycles: the code is
-// applied, the bias settles for two cycles, and cmp passes a two-flop
-// synchroniser. The driver code is the power-stage code plus OFFSET. A failed
-// end check or a driver code above 63 raises cal_err and starts over from the
-// wait, so calibration takes 98 cycles from reset release when it passes.
+// Calibration controller. After reset it waits 64 cycles for the bias
+// reference, checks that the comparator reads low at code 1 and high at
+// code 63, and then runs a 6-bit SAR on the power-stage code, one 4-cycle step
+// a bit. The driver code is that result plus OFFSET, and a failed check or a
+// driver code above 63 raises cal_err and starts again from the wait.
 
 `timescale 1ns/1ps
 

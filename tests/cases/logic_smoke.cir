@@ -3,12 +3,14 @@
 .param vdd = 1.8
 .param target = 21.5
 .param period = 100n
-.param t_release = 1u
+.param t_release = 20n
 
 .include "$ROOT/circuits/cal_ctrl.spice"
 
 vvdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 50n 100p 100p {period/2 - 100p} {period})
+* Reset is released before the first clock edge, the case that needs the
+* start-up reset in cal_ctrl.spice.
 vrst rst_n 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 
 xdut vdd 0 clk rst_n cmp cp0 cp1 cp2 cp3 cp4 cp5 cd0 cd1 cd2 cd3 cd4 cd5
@@ -46,7 +48,7 @@ bps code_ps 0 v = (v(cp0) + 2*v(cp1) + 4*v(cp2) + 8*v(cp3) + 16*v(cp4)
 bdrv code_drv 0 v = (v(cd0) + 2*v(cd1) + 4*v(cd2) + 8*v(cd3) + 16*v(cd4)
 + + 32*v(cd5)) / {vdd}
 
-.tran 1n 12u
+.tran 1n 11u
 
 * Exactly 98 clock edges after reset release, cal_done rises one clock-to-Q
 * after the last of them, so an early or late finish shows in clk_to_q.
@@ -60,13 +62,13 @@ bdrv code_drv 0 v = (v(cd0) + 2*v(cd1) + 4*v(cd2) + 8*v(cd3) + 16*v(cd4)
 .meas tran done_delay param='t_done - t_edge1'
 .meas tran clk_to_q param='t_done - t_edge98'
 .meas tran done_rise param='t_done_90 - t_done_10'
-.meas tran drv_before find v(code_drv) at=10.7u
-.meas tran half_before find v(half_en) at=10.7u
-.meas tran code_ps_final find v(code_ps) at=11.9u
-.meas tran code_drv_final find v(code_drv) at=11.9u
-.meas tran half_final find v(half_en) at=11.9u
-.meas tran done_final find v(cal_done) at=11.9u
-.meas tran err_max max v(cal_err) from=0 to=12u
+.meas tran drv_before find v(code_drv) at=9.7u
+.meas tran half_before find v(half_en) at=9.7u
+.meas tran code_ps_final find v(code_ps) at=10.9u
+.meas tran code_drv_final find v(code_drv) at=10.9u
+.meas tran half_final find v(half_en) at=10.9u
+.meas tran done_final find v(cal_done) at=10.9u
+.meas tran err_max max v(cal_err) from=0 to=11u
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ MEASURES = (
 )
 
 # ngspice keeps going after most of these, so they are caught in the log.
-PROBLEM = re.compile(r"error|warning|unable|cannot|failed|mismatch|abort", re.I)
+PROBLEM = re.compile(r"error|warning|unable|cannot|can not|failed|mismatch|abort", re.I)
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 INCLUDE = re.compile(r"""^\.inc\w*\s+["']?([^"'\s]+)["']?\s*$""", re.I)
 
@@ -153,6 +153,9 @@ def main():
     passed = failed = 0
 
     try:
+        # ngspice lowercases the d_cosim file name, so such a root cannot work.
+        if str(root) != str(root).lower():
+            raise SmokeError(f"project root {root} has capitals, which ngspice drops from the d_cosim path")
         lines = flatten(args.deck, root)
         code = math.floor(read_param(lines, "target"))
         for vdd in SUPPLIES:
