@@ -43,6 +43,6 @@ xnvc pv vdd nvd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.5
 xpv1a pv pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long L, flat over vrf_aux
 xpv1b pv pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half of the diode
 xpv2 vcas pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the sink current
-xnd1 vcas vcas nd vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ density near the flat-TC point
-xnd2 nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches nd1
+xnd1 vcas vcas nd vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density near the flat-TC point
+xnd2 nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches nd1
 .ends bias_ref
