@@ -29,8 +29,11 @@ rload rf_out 0 50
 
 xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 clk rst_n iref cal_done cal_err spurcal
 
-* time-step guide: its corners hold the step to 8 ps while the tone runs
-vstep step 0 pulse(0 1 12.1u 8p 8p 0 16p)
+* time-step guide for the measured window
+* ngspice takes a breakpoint at every PWL corner, which holds the step near
+* 6 ps there while the rest of the run keeps its 1 ns steps. A zero-width
+* pulse does not do this, since ngspice drops its breakpoints after the first.
+vstep step 0 pwl(0 0 12.5p 1 25p 0) r=0 td=12.12u
 rstep step 0 1meg
 
 .control

@@ -30,6 +30,7 @@ xbd3 ld3 vss vss vdd vdd bd3 sky130_fd_sc_hd__buf_2
 xbd4 ld4 vss vss vdd vdd bd4 sky130_fd_sc_hd__buf_2
 xbd5 ld5 vss vss vdd vdd bd5 sky130_fd_sc_hd__buf_2
 xbdn ldone vss vss vdd vdd bdone sky130_fd_sc_hd__buf_2
+xbdi bdone vss vss vdd vdd bdone_n sky130_fd_sc_hd__inv_2
 
 * DACs; the driver's runs at twice the unit and has no half cell
 xdacp vdd vss idacp bp0 bp1 bp2 bp3 bp4 bp5 bph ibps idac6
@@ -40,7 +41,7 @@ xcmp vdd vrf_aux vss irep icmp cmp comparator
 
 * RF path
 xdrv rf_inp rf_inn ddp ddn vcas ibdrv vss driver
-xps gp gn pdp pdn vcas ibps vgct irep bdone vss power_stage
+xps gp gn pdp pdn vcas ibps vgct irep bdone bdone_n vrf_aux vss power_stage
 xpas ddp ddn vrf_drv gp gn vgct pdp pdn vrf_ps rf_out vss passives
 
 * estimated wire loads, 0.1 fF/um of route
