@@ -18,9 +18,10 @@ OFFSET = 8
 TONE = 2.5e9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
-SWEEP_DBM = np.arange(-30.0, -3.0, 1.0)
+SWEEP_DBM = np.arange(-30.0, -2.0, 1.5)
 SUPPLIES = ("vvdd", "vvdrv", "vvps", "vvaux")
 DRAINS = ("xdut.pdp", "xdut.pdn", "xdut.ddp", "xdut.ddn")
+WINDOW_PERIODS = 20
 
 CIRCUIT = """\
 .include {header}
@@ -45,9 +46,21 @@ xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 iref cmp
 + lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone spurcal_core
 """
 
+# The search's vectors are made before the first analysis, so they live in the
+# constant plot, which every later plot can still read and write.
 SEARCH = """\
 let code = 0
 let weight = 32
+let trial = 0
+let final = 0
+alterparam code_ps = 1
+reset
+op
+echo "trim_cmp_code1 = $&v(cmp)"
+alterparam code_ps = 63
+reset
+op
+echo "trim_cmp_code63 = $&v(cmp)"
 while weight >= 1
   let trial = code + weight
   alterparam code_ps = $&trial
@@ -59,7 +72,7 @@ while weight >= 1
   let weight = floor(weight / 2)
 end
 let final = code + {offset}
-echo "trim code_ps = $&code"
+echo "trim_code_ps = $&code"
 alterparam code_ps = $&code
 alterparam code_drv = $&final
 alterparam half = 1
@@ -102,8 +115,12 @@ def run(text, name):
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
         raise meas.MeasError(f"ngspice failed on {path}, see {name}.log")
-    values = meas.parse_log_values(result.stdout, ["trim code_ps"])
-    code = int(values["trim code_ps"])
+    values = meas.parse_log_values(result.stdout, ["trim_cmp_code1", "trim_cmp_code63", "trim_code_ps"])
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+    if not values["trim_cmp_code1"] < threshold < values["trim_cmp_code63"]:
+        raise meas.MeasError(f"end checks failed: the comparator reads {values['trim_cmp_code1']:.3f} V "
+                             f"at code 1 and {values['trim_cmp_code63']:.3f} V at code 63")
+    code = int(values["trim_code_ps"])
     if not 1 <= code <= 63 - OFFSET:
         raise meas.MeasError(f"trim search ended at code {code}, outside 1 to {63 - OFFSET}")
     return work, code
@@ -129,6 +146,25 @@ def sparam():
     print(f"code_ps = {code}")
 
 
+def compression_figures(work, volts):
+    """P1dB, PAE and the highest cascode drain there, from the sweep records in work."""
+    window = WINDOW_PERIODS / TONE
+    pout, pae, peak = [], [], []
+    for index, pin in enumerate(SWEEP_DBM):
+        data = meas.read_wrdata(work / f"power{index}.dat")
+        t = data["scale"]
+        vout = meas.tone_phasor(t, data["v(rf_out)"].real, TONE, WINDOW_PERIODS)
+        p_load = meas.sine_power(vout, LOAD_OHM)
+        supplies = [(volts[name], meas.window_mean(t, data[f"i({name})"].real, t[-1] - window, t[-1]))
+                    for name in SUPPLIES]
+        last = t >= t[-1] - window
+        pout.append(meas.dbm(p_load))
+        pae.append(meas.pae_pct(p_load, meas.watts(pin), supplies))
+        peak.append(max(data[f"v({node})"].real[last].max() for node in DRAINS))
+    p1db_out, p1db_in, _ = meas.p1db(SWEEP_DBM, np.array(pout))
+    return p1db_out, np.interp(p1db_in, SWEEP_DBM, pae), np.interp(p1db_in, SWEEP_DBM, peak)
+
+
 def power():
     sources = "\n".join([
         "vsp srcp 0 dc 0 sin(0 {vs/2} 2.5g)",
@@ -136,8 +172,6 @@ def power():
         "rsp srcp rf_inp 25",
         "rsn srcn rf_inn 25",
         "rload rf_out 0 50",
-        "vstep step 0 pulse(0 1 0 8p 8p 0 16p)",
-        "rstep step 0 1meg",
     ])
     saves = " ".join(["v(rf_out)", "v(srcp)", "v(srcn)"] + [f"i({name})" for name in SUPPLIES]
                      + [f"v({node})" for node in DRAINS])
@@ -150,22 +184,10 @@ def power():
 
     vrf = float(os.environ["SIGNOFF_VRF"])
     volts = {"vvdd": float(os.environ["SIGNOFF_VDD"]), "vvdrv": vrf, "vvps": vrf, "vvaux": vrf}
-    pout, pae, peak = [], [], []
-    for index, pin in enumerate(SWEEP_DBM):
-        data = meas.read_wrdata(work / f"power{index}.dat")
-        t = data["scale"]
-        last = t >= t[-1] - 8e-9
-        vout = meas.tone_phasor(t[last], data["v(rf_out)"].real[last], TONE, 20)
-        p_load = meas.sine_power(vout, LOAD_OHM)
-        supplies = [(volts[name], meas.window_mean(t, data[f"i({name})"].real, t[-1] - 8e-9, t[-1]))
-                    for name in SUPPLIES]
-        pout.append(meas.dbm(p_load))
-        pae.append(meas.pae_pct(p_load, meas.watts(pin), supplies))
-        peak.append(max(data[f"v({node})"].real[last].max() for node in DRAINS))
-    p1db_out, p1db_in, _ = meas.p1db(SWEEP_DBM, np.array(pout))
+    p1db_out, pae, peak = compression_figures(work, volts)
     print(f"p1db_dbm = {p1db_out:.3f}")
-    print(f"pae_pct = {np.interp(p1db_in, SWEEP_DBM, pae):.3f}")
-    print(f"drain_peak_v = {np.interp(p1db_in, SWEEP_DBM, peak):.3f}")
+    print(f"pae_pct = {pae:.3f}")
+    print(f"drain_peak_v = {peak:.3f}")
     print(f"code_ps = {code}")
 
 

@@ -16,6 +16,24 @@ MAX_DELAY_NS = 200.0
 FIGURES = ["icmp_error_pct", "ratio_hi_pct", "cmp_hi_v", "ratio_lo_pct", "cmp_lo_v",
            "vhalf_v", "delay_fall_ns", "delay_rise_ns", "delay_fall2_ns"]
 
+
+def parse_figures(text):
+    """The deck's printed figures, and what is missing or garbled among them."""
+    values, problems = {}, []
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if not match or match.group(1) not in FIGURES:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            problems.append(f"{match.group(1)} = {match.group(2)} is not a number")
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        problems.append("no value for " + ", ".join(missing))
+    return values, problems
+
+
 def run_corner(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_header(corner))
@@ -25,17 +43,9 @@ def run_corner(corner, folder):
     except FileNotFoundError:
         raise SystemExit("comparator_check: ngspice not found")
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match and match.group(1) in FIGURES:
-            values[match.group(1)] = float(match.group(2))
-    problems = []
+    values, problems = parse_figures(result.stdout)
     if result.returncode != 0:
-        problems.append(f"ngspice exited with {result.returncode}")
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        problems.append("no value for " + ", ".join(missing))
+        problems.insert(0, f"ngspice exited with {result.returncode}")
     return values, problems
 
 
