@@ -116,6 +116,11 @@ xpc3 vbn vbp sp3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 xrbn vbn nqd vss sky130_fd_pr__res_high_po w=1 l=60 $ sets nfet main Vds
 xnqc nqd vbn snq vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one nc1 unit
 xnq snq nqd vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one n1 unit
+* start-up of the cascode bias loop
+* The loop can rest with no current, vbp at vdd and icmp pulled to vss by its
+* sink, which the ss_cold power-up of the whole circuit found. This long pfet
+* is off at the normal icmp level and feeds vbn only while icmp is low.
+xsu vbn icmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ high threshold at long L
 xn4 vbp nqd vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sink for vbp
 xrbp vdd pq vss sky130_fd_pr__res_high_po w=1 l=80 $ sets pfet main Vsd
 xpq vbp vbp pq vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pc1 unit
