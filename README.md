@@ -1,13 +1,47 @@
 # spurcal
 
-spurcal is a self-calibrating 2.5 GHz differential PA driver for SKY130. A driver in light class AB feeds a power stage in deep class AB through an interstage transformer, and an output balun drives a 50 ohm load. The power stage sits below the gm3 zero crossing of its common-source device and the driver above it, so their third-order products cancel (Jin et al., "A highly linear fully integrated CMOS power amplifier with an analog predistortion technique", sections 2 and 3). At start-up a 6-bit SAR trims the power-stage DAC until a replica inside the power-stage array carries N x M x iref, and the driver code is the power-stage code plus 8.
+spurcal is a self-calibrating 2.5 GHz differential PA driver for SKY130. A driver in light class AB feeds a power stage in deep class AB through an interstage transformer, and an output balun drives a 50 ohm load. The power stage sits below the gm3 zero crossing of its common-source device and the driver above it, so their third-order products have opposite sign and cancel (Jin et al., "A highly linear fully integrated CMOS power amplifier with an analog predistortion technique", sections 2 and 3). At start-up a 6-bit SAR trims the power-stage DAC until a replica inside the power-stage array carries N x M x iref (4 x 30 x 50 uA, so 6 mA in the array), and the driver code is the power-stage code plus 8.
 
 ```
- rf_inp/rf_inn -> driver (CS + cascode) => interstage => power_stage (CS + cascode, replica) => balun -> rf_out
-                        ^ idac6 (driver)                     ^ idac6 (power stage)   | i_rep
-   iref -> bias_ref ----+----------------------------------------+                   v
-   clk, rst_n -> cal_ctrl (SAR, SystemVerilog) <--------------------------------- comparator
+                 vrf_drv (centre tap)              vrf_ps (centre tap)
+                      |                                  |
+ rf_inp --+    +------+------+    +-------------+   +-----+------+
+ rf_inn --+--->|   driver    |===>| interstage  |==>| power_stage|===> output balun ===> rf_out (50 ohm)
+               | CS + casc.  |    | transformer |   | CS + casc. |
+               +------+------+    +------+------+   | + replica  |
+                      ^ idac6 (driver)   ^ vg_ps     +-----+------+
+   iref ---> bias_ref ---> idac6 (power stage) -----------+ | i_rep
+                                                            v
+   clk, rst_n ---> cal_ctrl (SystemVerilog SAR) <------- comparator <--- iref copy
+                        |
+                        +--> cal_done, cal_err
 ```
+
+## Results
+
+The design is a first cut on schematics. Every figure below comes from ngspice runs of the transistor schematics (with junction areas and estimated wire loads) through the sign-off command, on 2026-12-22. None comes from the model or from an extracted layout, since neither exists yet. Rows that are not met stand in signoff/pending with their figures and reasons.
+
+| row | limit | typical (tt) | worst corner | status | run |
+|---|---|---|---|---|---|
+| main gain after calibration | >= 14 dB | 27.68 dB | 22.06 dB (ss_hot) | met | main, schematic |
+| calibration time | <= 200 cycles | 97 | 97 (every corner) | met | main, schematic |
+| power-stage Iq error | <= 10 % | 2.21 % | 2.41 % (ss_cold) | met | main, schematic |
+| Iq error over 20 mismatch samples | <= 15 % | | 6.40 % (sample 10) | met | main at tt, schematic |
+| total quiescent current | <= 30 mA | 14.07 mA | | met, logic core not included | main, schematic |
+| small-signal gain at 2.5 GHz | >= 14 dB | 27.80 dB | 22.21 dB (ss_hot) | met | sparam, schematic |
+| least K, 0.1 to 10 GHz | > 1 | 50.1 | 25.6 (ff_cold) | met | sparam, schematic |
+| largest delta, 0.1 to 10 GHz | < 1 | 0.930 | 0.938 (ss_cold) | met | sparam, schematic |
+| output P1dB | >= 12 dBm | 14.61 dBm | 8.94 dBm (ff_cold) | not met | power, schematic |
+| PAE at P1dB | >= 15 % | 26.98 % | 10.85 % (ff_cold) | not met | power, schematic |
+| cascode drain peak at P1dB, vrf 3.6 V | <= 5.5 V | 5.80 V | 6.18 V (ss_cold) | not met | power at vrf 3.6 V, schematic |
+| reference start-up, 1 and 100 us ramps | <= 5 us | 0 us | 0 us | met | startup, schematic |
+| IMD3 at 6 dB back-off | <= -30 dBc | | | model not built | |
+| model against transistors | <= 3 dB | | | model not built | |
+| logic bench, reset test, flow slacks | | | | not built | |
+
+The runs are `signoff run signoff/spurcal.toml`, except the ss_cold figures of main, which come from `signoff sim signoff/spurcal.toml main --corner ss_cold --samples 0` after the comparator start-up repair (doc/failures/comparator_bias_startup.md). The power-stage codes found were 33 (tt), 38 (ss_hot), 35 (ss_cold) and 18 (ff_cold). P1dB, PAE and the drain peak miss because the power stage does not yet compress at a current set by its cascode gate. At ff_cold the gain droops slowly from small signal on, and at 3.6 V the swing grows with the supply.
+
+Design runs outside sign-off are recorded in doc/: the gm3 sweep with both bias points (doc/gm3_bias.md, `make gm3`), the comparator decision at half an LSB (doc/comparator_check.md, `make comparator-check`), and vcas with the replica switched on and off (`make vcas-switch`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
 
 ## Getting started
 
@@ -16,28 +50,28 @@ make        # the main job: calibration and a small tone at the typical corner
 make test   # the tests
 ```
 
-Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, the SKY130 PDK under PDK_ROOT, python3 with numpy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. CI (.ci/run) installs the packages, builds from source, runs `signoff run` on each configuration in signoff/ and then `make test`.
+Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, the SKY130 PDK under PDK_ROOT, python3 with numpy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. CI (.ci/run) installs the packages, builds from source, runs `signoff run` on each configuration in signoff/ and then `make test`. `make gm3` also needs matplotlib.
 
-## Status and results
+## Calibration
 
-The design is a first cut in progress. No row of the specification is met on the whole circuit yet, because the comparator and DAC blocks are not finished, and every row stands in signoff/pending with its reason. The figures below come from exploratory schematic runs of the RF path with ideal bias sources in place of the bias blocks, at tt, 3.3 V, and are not sign-off figures.
-
-| figure | value | run |
+| step | cycles (10 MHz) | what happens |
 |---|---|---|
-| small-signal transducer gain at 2.5 GHz | 25.7 dB | AC run of driver, power stage and passives, ideal bias, schematic |
-| output power at 1.3 dB compression | about 14.5 dBm | transient power steps of the same circuit, schematic |
-| power-stage drain peak there (3.3 V) | 5.44 V | same run, schematic |
-| replica current at DAC current 0.8 mA | 1.53 mA | operating point of the same circuit, schematic |
-| gm3 zero crossing of nfet_01v8, L = 0.15 um | 15 to 18 uA/um | DC sweep at tt, ss (-40 and 85 C) and ff (-40 C), schematic |
+| wait | 64 | the reference settles after reset release |
+| end checks | 8 | the comparator must read low at code 1 and high at code 63, or cal_err rises and the sequence restarts |
+| search | 24 | one bit a step from the MSB, 4 cycles a step through a two-flop synchroniser |
+| finish | 2 | half-unit cell on, driver code = power-stage code + 8, cal_done rises |
 
-The power stage runs at about 10 uA/um and the driver at about 30 uA/um, below and above that zero crossing.
+When cal_done rises, the replica's cascode gate is switched from vcas to vss, so the replica draws no current during operation. The codes hold until the next reset.
 
-## Layout of the repository
+## Repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top netlist spurcal.spice |
 | rtl/ | cal_ctrl.sv, the calibration SAR |
-| benches/ | ngspice decks and the RF command benches |
-| meas/ | measurement code used by the benches, tested in tests/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, the RF command benches and the design benches |
+| meas/ | measurement code used by the benches |
+| tools/ | runners of the design benches at the locked corners |
+| tests/ | tests of the measurement code and the logic, their cases, and the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design records and failure notes |
