@@ -61,7 +61,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - medium
      - Gate-level logic in main would multiply CI time.
      - d_cosim logic in main, operating-point trim search in the RF benches.
-     - The whole sign-off run took 19.5 minutes of wall time and 113 core-minutes on 8 cores. main takes about 140 s of CPU at tt and the power sweep about 5 minutes.
+     - The whole sign-off run took 19.5 minutes of wall time and 113 core-minutes on 8 cores. main took 140 s of CPU at tt, and the power sweep 7.3 minutes at ff_cold with 27 input steps, which are now 19. The CPU time of each bench at ss_cold has not been measured yet.
    * - R11
      - critical
      - The replica-off switch pulls vcas through 55 kohm to vss, so both stages turn off when calibration ends.
