@@ -2,12 +2,12 @@
 """Run benches/comparator_check.sp at the locked corners and judge the decisions."""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from kit_corner import corner_header, locked_corners
+import corner_deck
+from kit_corner import chosen_corners, corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator_check.sp"
@@ -19,15 +19,8 @@ FIGURES = ["icmp_error_pct", "ratio_hi_pct", "cmp_hi_v", "ratio_lo_pct", "cmp_lo
 
 def parse_figures(text):
     """The deck's printed figures, and what is missing or garbled among them."""
-    values, problems = {}, []
-    for line in text.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if not match or match.group(1) not in FIGURES:
-            continue
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            problems.append(f"{match.group(1)} = {match.group(2)} is not a number")
+    printed, problems = corner_deck.parse_figures(text)
+    values = {name: value for name, value in printed.items() if name in FIGURES}
     missing = [name for name in FIGURES if name not in values]
     if missing:
         problems.append("no value for " + ", ".join(missing))
@@ -68,20 +61,15 @@ def main():
     parser.add_argument("--corner", action="append", help="corner name, repeatable")
     args = parser.parse_args()
 
-    corners = locked_corners()
-    names = args.corner or DEFAULT_CORNERS
-    unknown = [name for name in names if name not in corners]
-    if unknown:
-        raise SystemExit(f"comparator_check: unknown corner {', '.join(unknown)}")
-
     passed = failed = 0
-    for name in names:
-        values, problems = run_corner(corners[name], Path(args.build) / name)
+    for corner in chosen_corners(args.corner or DEFAULT_CORNERS, "comparator_check"):
+        name = corner["name"]
+        values, problems = run_corner(corner, Path(args.build) / name)
         if problems:
             failed += 1
             print(f"{name}: FAIL, {'; '.join(problems)}")
             continue
-        checks = judge(corners[name], values)
+        checks = judge(corner, values)
         bad = [label for label, good in checks if not good]
         high = "HIGH" if values["cmp_hi_v"] > values["vhalf_v"] else "LOW"
         low = "HIGH" if values["cmp_lo_v"] > values["vhalf_v"] else "LOW"

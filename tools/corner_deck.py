@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kit_corner import corner_header, locked_corners
+from kit_corner import chosen_corners, corner_header, locked_corners
 
 CELLS = Path("libs.ref") / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -72,15 +72,10 @@ def main():
     parser.add_argument("--max", type=bound, action="append", default=[], metavar="NAME=NUMBER")
     args = parser.parse_args()
 
-    corners = locked_corners()
-    names = args.corner or list(corners)
-    unknown = [name for name in names if name not in corners]
-    if unknown:
-        raise SystemExit(f"corner_deck: unknown corner {', '.join(unknown)}")
-
     passed = failed = 0
-    for name in names:
-        values, problems = run(args.deck.resolve(), corners[name], args.build / name)
+    for corner in chosen_corners(args.corner or list(locked_corners()), "corner_deck"):
+        name = corner["name"]
+        values, problems = run(args.deck.resolve(), corner, args.build / name)
         problems += over_bounds(values, args.max)
         print(f"{name}: " + ", ".join(f"{key} = {value:g}" for key, value in values.items())
               + ("" if not problems else "; FAIL: " + "; ".join(problems)))

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kit_corner import corner_header, locked_corners
+from kit_corner import chosen_corners, corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -235,11 +235,8 @@ def main():
     args = parser.parse_args()
     started = time.monotonic()
 
-    corners = locked_corners()
     names = args.corner or DEFAULT_CORNERS
-    unknown = [name for name in names if name not in corners]
-    if unknown:
-        raise SystemExit(f"gm3_sweep: unknown corner {', '.join(unknown)}")
+    corners = {corner["name"]: corner for corner in chosen_corners(names, "gm3_sweep")}
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("gm3_sweep: PDK_ROOT is not set")

@@ -54,3 +54,12 @@ def corner_header(corner):
 def locked_corners():
     """The corners of the locked limits, by name."""
     return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def chosen_corners(names, tool):
+    """The locked corners of these names, in order; an unknown name stops the tool."""
+    corners = locked_corners()
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise SystemExit(f"{tool}: unknown corner {', '.join(unknown)}")
+    return [corners[name] for name in names]
