@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work, and again after the first RF path was simulated. Each finding below gives its failing case, severity, fix and the run that covers it, with the status of that run on the first cut of the whole circuit. All figures are from schematic runs on 2026-12-22 (the sign-off run ``signoff run signoff/spurcal.toml`` unless another command is named). The repairs R13 to R22 belong to the corner work that follows this first cut, and their covering runs are not built yet.
+The architecture was reviewed before design work, and again after the first RF path was simulated. Each finding below gives its failing case, severity, fix and the run that covers it, with the status of that run on the first cut of the whole circuit. All figures are from schematic runs on 2026-12-22, from the sign-off run ``signoff run signoff/spurcal.toml`` that .ci/run made in a clean clone unless another command is named. The repairs R13 to R22 belong to the corner work that follows this first cut, and their covering runs are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - medium
      - A truncating search and a doubly stated target.
      - Half-unit cell with cal_done, target N x M x iref, replica of 22 um2.
-     - main iq: 0.49 to 2.41 % at the four corners. iq_mismatch: worst 6.40 % of 20 samples. The Iq-error measurement has unit tests in ``make test``.
+     - main iq: 0.49 to 2.41 % at the four corners. iq_mismatch: worst 6.47 % of 20 samples. The Iq-error measurement has unit tests in ``make test``.
    * - R6
      - medium
      - No DC block at the inputs.
@@ -56,12 +56,12 @@ The architecture was reviewed before design work, and again after the first RF p
      - medium
      - Replica and mirror too small for 15 % over mismatch.
      - 150 um replica, 25 um2 mirror output, 10 um2 bias devices.
-     - iq_mismatch at tt: 0.77 to 6.40 % over 20 samples. Met. The slow-cold mismatch crossing run has not been run.
+     - iq_mismatch at tt: 0.07 to 6.47 % over 20 samples. Met. The slow-cold mismatch crossing run has not been run.
    * - R10
      - medium
      - Gate-level logic in main would multiply CI time.
      - d_cosim logic in main, operating-point trim search in the RF benches.
-     - The whole sign-off run took 19.5 minutes of wall time and 113 core-minutes on 8 cores. main took 140 s of CPU at tt, and the power sweep 7.3 minutes at ff_cold with 27 input steps, which are now 19. The CPU time of each bench at ss_cold has not been measured yet.
+     - The whole of CI took 1262 s of wall time on 8 cores, of which the spec check of spurcal took 1109 s and its fault run 145 s (an earlier sign-off run in the work tree used 113 core-minutes). main took 140 s of CPU at tt, and the power sweep 7.3 minutes at ff_cold with 27 input steps, which are now 19. The CPU time of each bench at ss_cold has not been measured yet.
    * - R11
      - critical
      - The replica-off switch pulls vcas through 55 kohm to vss, so both stages turn off when calibration ends.

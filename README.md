@@ -26,7 +26,7 @@ The design is a first cut on schematics. Every figure below comes from ngspice r
 | main gain after calibration | >= 14 dB | 27.68 dB | 22.06 dB (ss_hot) | met | main, schematic |
 | calibration time | <= 200 cycles | 97 | 97 (every corner) | met | main, schematic |
 | power-stage Iq error | <= 10 % | 2.21 % | 2.41 % (ss_cold) | met | main, schematic |
-| Iq error over 20 mismatch samples | <= 15 % | | 6.40 % (sample 10) | met | main at tt, schematic |
+| Iq error over 20 mismatch samples | <= 15 % | | 6.47 % (sample 13) | met | main at tt, schematic |
 | total quiescent current | <= 30 mA | 14.07 mA | | met, logic core not included | main, schematic |
 | small-signal gain at 2.5 GHz | >= 14 dB | 27.80 dB | 22.21 dB (ss_hot) | met | sparam, schematic |
 | least K, 0.1 to 10 GHz | > 1 | 50.1 | 25.6 (ff_cold) | met | sparam, schematic |
@@ -39,7 +39,7 @@ The design is a first cut on schematics. Every figure below comes from ngspice r
 | model against transistors | <= 3 dB | | | model not built | |
 | logic bench, reset test, flow slacks | | | | not built | |
 
-The runs are `signoff run signoff/spurcal.toml`, except the ss_cold figures of main, which come from `signoff sim signoff/spurcal.toml main --corner ss_cold --samples 0` after the comparator start-up repair (doc/failures/comparator_bias_startup.md). The power-stage codes found were 33 (tt), 38 (ss_hot), 35 (ss_cold) and 18 (ff_cold). P1dB, PAE and the drain peak miss because the power stage does not yet compress at a current set by its cascode gate. At ff_cold the gain droops slowly from small signal on, and at 3.6 V the swing grows with the supply.
+Every figure comes from one run of `signoff run signoff/spurcal.toml` made by .ci/run in a clean clone (21 minutes of wall time on 8 cores for the whole of CI). The power-stage codes found were 33 (tt), 38 (ss_hot), 35 (ss_cold) and 18 (ff_cold). P1dB, PAE and the drain peak miss because the power stage does not yet compress at a current set by its cascode gate. At ff_cold the gain droops slowly from small signal on, and at 3.6 V the swing grows with the supply.
 
 Design runs outside sign-off are recorded in doc/: the gm3 sweep with both bias points (doc/gm3_bias.md, `make gm3`), the comparator decision at half an LSB (doc/comparator_check.md, `make comparator-check`), and vcas with the replica switched on and off (`make vcas-switch`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
 
