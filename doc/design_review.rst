@@ -16,7 +16,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - high
      - A thick-oxide clamp with its gate at vdd holds the comparator node below any thin-oxide trip point at ss_cold.
      - The divided replica current enters a thin diode through a thick NMOS biased from a vrf_aux divider, and is mirrored against a pfet copy of iref.
-     - ``make comparator-check``: correct decisions at +-0.8 % at all four corners (doc/comparator_check.md). main calibrates at every corner after the comparator's bias loop got a start-up (doc/failures/comparator_bias_startup.md).
+     - ``make comparator-check``: correct decisions at +-0.8 % at all four corners (doc/comparator_check.md). main calibrates at every corner after the comparator's bias loop got a start-up (doc/failures/comparator_bias_startup.md), and ``make comparator-powerup`` shows the comparator low with no replica current and high at 1.6 mA after power-up at all four corners.
    * - R2
      - high
      - A knee-limited power stage peaks near 6 V at 3.6 V.

@@ -41,7 +41,7 @@ The design is a first cut on schematics. Every figure below comes from ngspice r
 
 Every figure comes from one run of `signoff run signoff/spurcal.toml` made by .ci/run in a clean clone (21 minutes of wall time on 8 cores for the whole of CI). The power-stage codes found were 33 (tt), 38 (ss_hot), 35 (ss_cold) and 18 (ff_cold). P1dB, PAE and the drain peak miss because the power stage does not yet compress at a current set by its cascode gate. At ff_cold the gain droops slowly from small signal on, and at 3.6 V the swing grows with the supply.
 
-Design runs outside sign-off are recorded in doc/: the gm3 sweep with both bias points (doc/gm3_bias.md, `make gm3`), the comparator decision at half an LSB (doc/comparator_check.md, `make comparator-check`), and vcas with the replica switched on and off (`make vcas-switch`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
+Design runs outside sign-off are recorded in doc/: the gm3 sweep with both bias points (doc/gm3_bias.md, `make gm3`), the comparator decision at half an LSB (doc/comparator_check.md, `make comparator-check`), the comparator's power-up from zero supplies (`make comparator-powerup`), and vcas with the replica switched on and off (`make vcas-switch`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
 
 ## Getting started
 
