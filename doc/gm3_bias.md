@@ -35,7 +35,7 @@ The power stage is the side to watch. Its density is what the calibration sets, 
 
 ## Caveats
 
-Note that the crossing from this bench is lower than the 15 to 18 uA/um in the README table. This bench keeps the cascode, so the CS Vds falls as the current rises (at tt from 1.04 V at 8 uA/um to 0.96 V at 16 uA/um), as it does in the stage. An exploratory sweep at a fixed Vds of 1.0 V, which is not part of this bench, put the tt crossing at 17.4 uA/um.
+Note that the crossing from this bench is lower than the 15 to 18 uA/um that earlier sweeps at a fixed Vds gave. This bench keeps the cascode, so the CS Vds falls as the current rises (at tt from 1.04 V at 8 uA/um to 0.96 V at 16 uA/um), as it does in the stage. The fixed-Vds sweeps are not part of any committed bench, so their figure is not reproduced here.
 
 The sweep holds the cascode gate at 2.2 V, while the operating points give vcas = 2.18 V at tt, 2.30 V at ss_cold and 2.25 V at ff_cold. The sweep's CS Vds at ss_cold is therefore about 0.1 V lower than in the stage.
 
