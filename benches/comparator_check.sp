@@ -4,9 +4,11 @@ spurcal comparator check: decisions half an LSB either side of 30 x iref
 * temperature and the vdd and vrf parameters of one corner
 .include corner.spice
 .include ../circuits/bias_ref.spice
+.include ../circuits/vcas_gen.spice
 .include ../circuits/comparator.spice
 
-xbias vdd vrf vss iref vcas icmpb idacp idacd bias_ref
+xbias vdd vrf vss iref ivcas icmpb idacp idacd bias_ref
+xvcg ivcas vrf vcas vss vcas_gen
 vmcmp icmp icmpb 0
 xcmp vdd vrf vss irep icmp cmp comparator
 

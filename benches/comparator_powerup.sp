@@ -5,9 +5,11 @@ spurcal comparator power-up: bias_ref and comparator from zero supplies
 .include corner.spice
 .include cells.spice
 .include ../circuits/bias_ref.spice
+.include ../circuits/vcas_gen.spice
 .include ../circuits/comparator.spice
 
-xbias vdd vrf vss iref vcas icmp idacp idacd bias_ref
+xbias vdd vrf vss iref ivcas icmp idacp idacd bias_ref
+xvcg ivcas vrf vcas vss vcas_gen
 xcmp vdd vrf vss irep icmp cmp comparator
 
 * supplies and reference ramp together in 1 us

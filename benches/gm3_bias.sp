@@ -5,10 +5,12 @@ spurcal gm3 bias points: CS drain currents of both stages at held codes
 .include corner.spice
 .include cells.spice
 .include ../circuits/bias_ref.spice
+.include ../circuits/vcas_gen.spice
 .include ../circuits/idac6.spice
 .include ../circuits/comparator.spice
 .include ../circuits/driver.spice
 .include ../circuits/power_stage.spice
+.include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
 .include ../circuits/spurcal.spice
 .param code_ps=32 code_drv=40 half=1 done=1

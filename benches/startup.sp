@@ -1,6 +1,7 @@
 spurcal bias_ref start-up: settling of the self-biased reference after the vdd ramp
 
-xdut vdd vrf vss iref vcas icmp idacp idacd bias_ref
+xdut vdd vrf vss iref ivcas icmp idacp idacd bias_ref
+xvcg ivcas vrf vcas vss vcas_gen
 
 * supplies
 vss vss 0 0

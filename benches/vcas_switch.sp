@@ -5,10 +5,12 @@ spurcal vcas switch check: vcas with the replica on and off
 .include corner.spice
 .include cells.spice
 .include ../circuits/bias_ref.spice
+.include ../circuits/vcas_gen.spice
 .include ../circuits/idac6.spice
 .include ../circuits/comparator.spice
 .include ../circuits/driver.spice
 .include ../circuits/power_stage.spice
+.include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
 .include ../circuits/spurcal.spice
 .param done=0

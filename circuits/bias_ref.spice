@@ -1,5 +1,5 @@
-* bias_ref: self-biased reference, iref mirrors and RF cascode gate
-.subckt bias_ref vdd vrf_aux vss iref vcas icmp idacp idacd
+* bias_ref: self-biased reference and iref mirrors
+.subckt bias_ref vdd vrf_aux vss iref ivcas icmp idacp idacd
 
 * beta multiplier
 xpa pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short L keeps Vsg low at ss_cold
@@ -37,12 +37,7 @@ xncdd0 idacd vcn sdd0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40
 xnmdd1 sdd1 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
 xncdd1 idacd vcn sdd1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
 
-* RF cascode gate from vrf_aux
+* sink current for the cascode gate generator
 xnv nvd ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of na
-xnvc pv vdd nvd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeps vrf_aux off nv
-xpv1a pv pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long L, flat over vrf_aux
-xpv1b pv pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half of the diode
-xpv2 vcas pv vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the sink current
-xnd1 vcas vcas nd vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density near the flat-TC point
-xnd2 nd nd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches nd1
+xnvc ivcas vdd nvd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeps vrf_aux off nv
 .ends bias_ref

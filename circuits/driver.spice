@@ -19,6 +19,4 @@ xcsn sn gn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12 as=12 pd=84.8
 xcap dp vcas sp vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=16 ad=12 as=12 pd=84.8 ps=84.8
 xcan dn vcas sn vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=16 ad=12 as=12 pd=84.8 ps=84.8
 
-* bias device, 10 um2
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=17 ad=10.2 as=10.2 pd=73.1 ps=73.1
 .ends driver

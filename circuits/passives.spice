@@ -3,7 +3,7 @@
 * the balun (0.682) and the interstage (0.665) gives k = 0.7 between whole windings, and the series
 * loss of each half is w0 x L_diff / (2 Q), so the whole winding has Q = 10.
 
-.subckt passives drvp drvn vrf_drv gp gn vgct psp psn vrf_ps rf_out vss
+.subckt passives drvp drvn vrf_drv gp gn vbps psp psn vrf_ps rf_out vss
 
 * interstage, 4 nH : 4 nH differential
 lip drvp nip 1.053n
@@ -26,6 +26,10 @@ xcip drvp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcin drvn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcsp gp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+
+* power-stage bias to the interstage centre tap, RC low-pass
+xrct vbps vgct vss sky130_fd_pr__res_high_po_0p35 l=10
+xcct vgct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * output balun, 7.1 nH differential primary to 1.5 nH secondary into 50 ohm
 lop psp nop 1.868n

@@ -1,7 +1,7 @@
-* spurcal power stage: differential cascode array with its replica and bias device
+* spurcal power stage: differential cascode array with its replica
 * Fingers are 5 um wide with shared diffusion, so ad/as = 0.15 um x W and pd/ps = W + 0.3 um x nf.
 
-.subckt power_stage gp gn dp dn vcas ibias vgct irep cal_done cal_done_n vaux vss
+.subckt power_stage gp gn dp dn vcas ibias irep cal_done cal_done_n vaux vss
 
 * common-source array, 4 x replica width
 xcsp sp gp vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=45 as=45 pd=318 ps=318
@@ -24,10 +24,4 @@ xrsh rcg cal_done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 p
 xlsn swg cal_done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ level shift, beats the pull-up
 xlsp swg vss vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.126 as=0.126 pd=1.44 ps=1.44 $ about 2 uA pull-up, only while calibrating
 
-* bias device, 14 um2 against the replica it must track
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=14.4 as=14.4 pd=103.2 ps=103.2
-
-* bias to the interstage centre tap, RC low-pass
-xrct ibias vgct vss sky130_fd_pr__res_high_po_0p35 l=10
-xcct vgct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends power_stage

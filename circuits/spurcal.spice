@@ -12,7 +12,8 @@ xlogic vdd vss clk rst_n cmp lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5
 + lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone
 
 * bias
-xref vdd vrf_aux vss iref vcas icmp idacp idacd bias_ref
+xref vdd vrf_aux vss iref ivcas icmp idacp idacd bias_ref
+xvcg ivcas vrf_aux vcas vss vcas_gen
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * logic buffers to the DAC switches
@@ -36,13 +37,17 @@ xbdi bdone vss vss vdd vdd bdone_n sky130_fd_sc_hd__inv_2
 xdacp vdd vss idacp bp0 bp1 bp2 bp3 bp4 bp5 bph ibps idac6
 xdacd vdd vss idacd bd0 bd1 bd2 bd3 bd4 bd5 vss ibdrv idac6
 
+* bias devices, 14 and 10 um2 against the replica that they must track
+xbdp ibps vss bias_dev w=96 nf=24
+xbdd ibdrv vss bias_dev w=68 nf=17
+
 * calibration comparator
 xcmp vdd vrf_aux vss irep icmp cmp comparator
 
 * RF path
 xdrv rf_inp rf_inn ddp ddn vcas ibdrv vss driver
-xps gp gn pdp pdn vcas ibps vgct irep bdone bdone_n vrf_aux vss power_stage
-xpas ddp ddn vrf_drv gp gn vgct pdp pdn vrf_ps rf_out vss passives
+xps gp gn pdp pdn vcas ibps irep bdone bdone_n vrf_aux vss power_stage
+xpas ddp ddn vrf_drv gp gn ibps pdp pdn vrf_ps rf_out vss passives
 
 * estimated wire loads, 0.1 fF/um of route
 cw_ibps ibps vss 20f
