@@ -15,6 +15,9 @@ spurcal gm3 bias points: CS drain currents of both stages at held codes
 .include ../circuits/spurcal.spice
 .param code_ps=32 code_drv=40 half=1 done=1
 
+* the logic's driver code offset, written into corner.spice by the runner
+voffset offset 0 {offset}
+
 * supplies and reference
 vvdd vdd 0 {vdd}
 vvdrv vrf_drv 0 {vrf}
@@ -49,14 +52,16 @@ xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 iref cmp
 
 .control
 set num_threads=1
+let offset = 0
+op
+let offset = v(offset)
 let w_ps = @m.xdut.xps.xcsp.msky130_fd_pr__nfet_01v8[w]
 let w_drv = @m.xdut.xdrv.xcsp.msky130_fd_pr__nfet_01v8[w]
 echo "w_ps = $&w_ps"
 echo "w_drv = $&w_drv"
 
-* The driver code follows the power-stage code with the fixed offset of 8.
 foreach code 24 32 55
-  let drv = $code + 8
+  let drv = $code + offset
   alterparam code_ps = $code
   alterparam code_drv = $&drv
   reset
@@ -65,8 +70,8 @@ foreach code 24 32 55
   let id_ps_n = @m.xdut.xps.xcsn.msky130_fd_pr__nfet_01v8[id]
   let id_drv_p = @m.xdut.xdrv.xcsp.msky130_fd_pr__nfet_01v8[id]
   let id_drv_n = @m.xdut.xdrv.xcsn.msky130_fd_pr__nfet_01v8[id]
-  let id_ps_bias = @m.xdut.xps.xbias.msky130_fd_pr__nfet_01v8[id]
-  let id_drv_bias = @m.xdut.xdrv.xbias.msky130_fd_pr__nfet_01v8[id]
+  let id_ps_bias = @m.xdut.xbdp.xbias.msky130_fd_pr__nfet_01v8[id]
+  let id_drv_bias = @m.xdut.xbdd.xbias.msky130_fd_pr__nfet_01v8[id]
   let vgs_ps = v(xdut.gp)
   let vds_ps = v(xdut.xps.sp)
   let vgs_drv = v(xdut.xdrv.gp)

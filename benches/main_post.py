@@ -5,13 +5,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import meas  # noqa: E402
+import ratios  # noqa: E402
 
 CLOCK_PERIOD = 100e-9
 TONE_START = 12.1e-6
 TONE = 2.5e9
-N_RATIO = 4
-M_RATIO = 30
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 
@@ -49,7 +49,7 @@ def main():
     vout = meas.tone_phasor(t[tone], trace("v(rf_out)")[tone], TONE, 20)
 
     print(f"cal_cycles = {(done - released) / CLOCK_PERIOD:.2f}")
-    print(f"iq_error_pct = {meas.iq_error_pct(iq_ps, N_RATIO, M_RATIO, iref):.3f}")
+    print(f"iq_error_pct = {meas.iq_error_pct(iq_ps, ratios.n_ratio(), ratios.m_ratio(), iref):.3f}")
     print(f"iq_total_ma = {iq_total * 1e3:.3f}")
     print(f"gain_db = {meas.transducer_gain_db(vin, SOURCE_OHM, vout, LOAD_OHM):.3f}")
     print(f"code_ps = {code_ps}")

@@ -12,16 +12,24 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402
+import ratios  # noqa: E402
 
-OFFSET = 8
+OFFSET = ratios.offset()
 TONE = 2.5e9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 SWEEP_DBM = np.arange(-30.0, -2.0, 1.5)
 SUPPLIES = ("vvdd", "vvdrv", "vvps", "vvaux")
 DRAINS = ("xdut.pdp", "xdut.pdn", "xdut.ddp", "xdut.ddn")
+GATES = ("xdut.gp", "xdut.gn")
+# The phase at the power-stage gates is held up to this far below the input P1dB.
+PHASE_BACKOFF_DB = 3.0
 WINDOW_PERIODS = 20
+BAND = (1.5e9, 3.5e9)
+BAND_POINTS = 201
+TILT_SPAN = 100e6
 
 CIRCUIT = """\
 .include {header}
@@ -89,12 +97,12 @@ def levels():
     return "\n".join(lines)
 
 
-def deck(sources, analysis):
+def deck(sources, analysis, title=None, root=ROOT):
     vdd = float(os.environ["SIGNOFF_VDD"])
     return "\n".join([
-        f"spurcal {sys.argv[1]} bench",
+        f"spurcal {title or sys.argv[1]} bench",
         CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, levels=levels()),
+                       root=root, levels=levels()),
         sources,
         ".control",
         "set num_threads=1",
@@ -133,21 +141,41 @@ def sparam():
         "vp3 rf_out 0 dc 0 ac 1 portnum 3 z0 50",
     ])
     names = " ".join(f"S_{row}_{col}" for row in "123" for col in "123")
-    work, code = run(deck(ports, f"sp lin 100 0.1g 10g\nwrdata sparam.dat {names}"), "sparam")
-    data = meas.read_wrdata(work / "sparam.dat")
-    freq = data["scale"]
-    s11, s12, s21, s22 = meas.differential_to_single(
-        {f"{row}{col}": data[f"S_{row}_{col}"] for row in "123" for col in "123"})
-    k_min, delta_max = meas.stability_figures(freq, s11, s12, s21, s22)
-    gain = 20 * np.log10(abs(np.interp(TONE, freq, s21.real) + 1j * np.interp(TONE, freq, s21.imag)))
+    analysis = "\n".join([f"sp lin 100 0.1g 10g", f"wrdata sparam.dat {names}",
+                          f"sp lin {BAND_POINTS} {BAND[0]:g} {BAND[1]:g}", f"wrdata band.dat {names}"])
+    work, code = run(deck(ports, analysis), "sparam")
+    k_min, delta_max = meas.stability_figures(*mixed_mode(work / "sparam.dat"))
+    freq, _, _, s21, _ = mixed_mode(work / "band.dat")
+    gain, tilt, peak = band_figures(freq, s21)
     print(f"gain_db = {gain:.3f}")
+    print(f"tilt_db = {tilt:.3f}")
+    print(f"peak_ghz = {peak / 1e9:.4f}")
     print(f"k_min = {k_min:.4f}")
     print(f"delta_max = {delta_max:.4f}")
     print(f"code_ps = {code}")
 
 
+def mixed_mode(path):
+    """Frequency and the differential-to-single-ended S11, S12, S21, S22 of one sp record."""
+    data = meas.read_wrdata(path)
+    return (data["scale"], *meas.differential_to_single(
+        {f"{row}{col}": data[f"S_{row}_{col}"] for row in "123" for col in "123"}))
+
+
+def band_figures(freq, s21):
+    """Gain at the tone, in-band tilt (gain at the upper edge minus the lower), and the gain peak."""
+    if not (freq[0] <= TONE - TILT_SPAN / 2 and TONE + TILT_SPAN / 2 <= freq[-1]):
+        raise meas.MeasError(f"band record from {freq[0]:g} to {freq[-1]:g} Hz misses the tilt span")
+    gain_db = 20 * np.log10(np.abs(s21))
+    at = lambda f: np.interp(f, freq, gain_db)  # noqa: E731
+    top = int(np.argmax(gain_db))
+    if top in (0, len(freq) - 1):
+        raise meas.MeasError(f"gain peak at the band edge {freq[top]:g} Hz")
+    return at(TONE), at(TONE + TILT_SPAN / 2) - at(TONE - TILT_SPAN / 2), freq[top]
+
+
 def compression_figures(work, volts):
-    """P1dB, PAE and the highest cascode drain there, from the sweep records in work."""
+    """P1dB, PAE and the highest cascode drain there, and the input P1dB, from the sweep records in work."""
     window = WINDOW_PERIODS / TONE
     pout, pae, peak = [], [], []
     for index, pin in enumerate(SWEEP_DBM):
@@ -162,7 +190,25 @@ def compression_figures(work, volts):
         pae.append(meas.pae_pct(p_load, meas.watts(pin), supplies))
         peak.append(max(data[f"v({node})"].real[last].max() for node in DRAINS))
     p1db_out, p1db_in, _ = meas.p1db(SWEEP_DBM, np.array(pout))
-    return p1db_out, np.interp(p1db_in, SWEEP_DBM, pae), np.interp(p1db_in, SWEEP_DBM, peak)
+    return p1db_out, np.interp(p1db_in, SWEEP_DBM, pae), np.interp(p1db_in, SWEEP_DBM, peak), p1db_in
+
+
+def gate_phase_figure(work, top_dbm):
+    """Largest phase change (degrees) of the power-stage gates against the source, up to top_dbm of input."""
+    levels = SWEEP_DBM[SWEEP_DBM <= top_dbm]
+    if levels.size < 2:
+        raise meas.MeasError(f"fewer than two sweep points at or below {top_dbm:.2f} dBm")
+    phases = []
+    for index in range(levels.size):
+        data = meas.read_wrdata(work / f"power{index}.dat")
+        t = data["scale"]
+        source = meas.tone_phasor(t, data["v(srcp)"].real - data["v(srcn)"].real, TONE, WINDOW_PERIODS)
+        gates = meas.tone_phasor(t, data["v(xdut.gp)"].real - data["v(xdut.gn)"].real, TONE, WINDOW_PERIODS)
+        if abs(source) == 0:
+            raise meas.MeasError(f"no source tone in power{index}.dat")
+        phases.append(np.angle(gates / source))
+    shift = (np.degrees(np.array(phases) - phases[0]) + 180) % 360 - 180
+    return float(np.max(np.abs(shift)))
 
 
 def power():
@@ -174,7 +220,7 @@ def power():
         "rload rf_out 0 50",
     ])
     saves = " ".join(["v(rf_out)", "v(srcp)", "v(srcn)"] + [f"i({name})" for name in SUPPLIES]
-                     + [f"v({node})" for node in DRAINS])
+                     + [f"v({node})" for node in DRAINS + GATES])
     steps = []
     for index, pin in enumerate(SWEEP_DBM):
         vs = np.sqrt(8 * SOURCE_OHM * meas.watts(pin))
@@ -184,8 +230,9 @@ def power():
 
     vrf = float(os.environ["SIGNOFF_VRF"])
     volts = {"vvdd": float(os.environ["SIGNOFF_VDD"]), "vvdrv": vrf, "vvps": vrf, "vvaux": vrf}
-    p1db_out, pae, peak = compression_figures(work, volts)
+    p1db_out, pae, peak, p1db_in = compression_figures(work, volts)
     print(f"p1db_dbm = {p1db_out:.3f}")
+    print(f"gate_phase_deg = {gate_phase_figure(work, p1db_in - PHASE_BACKOFF_DB):.3f}")
     print(f"pae_pct = {pae:.3f}")
     print(f"drain_peak_v = {peak:.3f}")
     print(f"code_ps = {code}")

@@ -21,10 +21,15 @@ def gain_db(pin):
     return 20.0 - 0.5 * max(0.0, pin + 16.0)
 
 
-def write_sweep(folder, ps_current=PS_CURRENT, skip=None):
+def gate_shift_deg(pin):
+    # the gates lag by 0.4 degrees for every dB above -24 dBm in
+    return -0.4 * max(0.0, pin + 24.0)
+
+
+def write_sweep(folder, ps_current=PS_CURRENT, skip=None, phase_sign=1.0, source=1.0):
     t = np.arange(0, 24e-9 + 1e-15, 10e-12)
     names = ["v(rf_out)", "v(srcp)", "v(srcn)"] + [f"i({name})" for name in rf_bench.SUPPLIES] \
-        + [f"v({node})" for node in rf_bench.DRAINS]
+        + [f"v({node})" for node in rf_bench.DRAINS + rf_bench.GATES]
     for index, pin in enumerate(rf_bench.SWEEP_DBM):
         if index == skip:
             continue
@@ -32,8 +37,8 @@ def write_sweep(folder, ps_current=PS_CURRENT, skip=None):
         peak = VRF + 0.2 * (pin + 30.0)
         columns = {
             "v(rf_out)": amplitude * np.cos(2 * np.pi * rf_bench.TONE * t),
-            "v(srcp)": np.zeros_like(t),
-            "v(srcn)": np.zeros_like(t),
+            "v(srcp)": 0.05 * source * np.cos(2 * np.pi * rf_bench.TONE * t + 0.3),
+            "v(srcn)": -0.05 * source * np.cos(2 * np.pi * rf_bench.TONE * t + 0.3),
             "i(vvdd)": np.zeros_like(t),
             "i(vvdrv)": np.zeros_like(t),
             "i(vvps)": np.full_like(t, -ps_current),
@@ -41,6 +46,9 @@ def write_sweep(folder, ps_current=PS_CURRENT, skip=None):
         }
         for node in rf_bench.DRAINS:
             columns[f"v({node})"] = VRF + (peak - VRF) * np.cos(2 * np.pi * rf_bench.TONE * t)
+        shift = np.radians(phase_sign * gate_shift_deg(pin))
+        columns["v(xdut.gp)"] = 0.5 + 0.2 * np.cos(2 * np.pi * rf_bench.TONE * t + 1.0 + shift)
+        columns["v(xdut.gn)"] = 0.5 - 0.2 * np.cos(2 * np.pi * rf_bench.TONE * t + 1.0 + shift)
         table = np.column_stack([t] + [columns[name] for name in names])
         np.savetxt(folder / f"power{index}.dat", table, header=" ".join(["time"] + names), comments="")
 
@@ -52,7 +60,7 @@ def pae_at(pin):
 
 def test_known_compression(tmp_path):
     write_sweep(tmp_path)
-    p1db, pae, peak = rf_bench.compression_figures(tmp_path, VOLTS)
+    p1db, pae, peak, p1db_in = rf_bench.compression_figures(tmp_path, VOLTS)
     assert p1db == pytest.approx(5.0, abs=0.02)
     # PAE is interpolated between the sweep points either side of -14 dBm in
     grid = rf_bench.SWEEP_DBM
@@ -60,11 +68,12 @@ def test_known_compression(tmp_path):
     assert pae == pytest.approx(expected, rel=0.01)
     assert 4.6 < pae < 4.9
     assert peak == pytest.approx(VRF + 0.2 * 16.0, abs=0.01)
+    assert p1db_in == pytest.approx(-14.0, abs=0.02)
 
 
 def test_supply_power_scales_pae(tmp_path):
     write_sweep(tmp_path, ps_current=2 * PS_CURRENT)
-    _, pae, _ = rf_bench.compression_figures(tmp_path, VOLTS)
+    _, pae, _, _ = rf_bench.compression_figures(tmp_path, VOLTS)
     assert 2.3 < pae < 2.45
 
 
@@ -78,3 +87,75 @@ def test_missing_record_fails(tmp_path):
     write_sweep(tmp_path, skip=5)
     with pytest.raises(MeasError, match="power5.dat"):
         rf_bench.compression_figures(tmp_path, VOLTS)
+
+
+def resonance(freq, f0, q=5.0, scale=10.0):
+    # parallel-tank voltage gain: peak `scale` at f0
+    return scale / (1 + 1j * q * (freq / f0 - f0 / freq))
+
+
+def test_band_centred_has_no_tilt():
+    freq = np.linspace(1.5e9, 3.5e9, 201)
+    gain, tilt, peak = rf_bench.band_figures(freq, resonance(freq, 2.5e9))
+    assert gain == pytest.approx(20.0, abs=1e-3)
+    assert abs(tilt) < 0.01
+    assert peak == pytest.approx(2.5e9)
+
+
+def test_band_tilt_sign_follows_the_peak():
+    freq = np.linspace(1.5e9, 3.5e9, 201)
+    q = 5.0
+    high = rf_bench.band_figures(freq, resonance(freq, 2.6e9, q))
+    low = rf_bench.band_figures(freq, resonance(freq, 2.4e9, q))
+
+    def expected(f0):
+        at = lambda f: -10 * np.log10(1 + (q * (f / f0 - f0 / f)) ** 2)  # noqa: E731
+        return at(2.55e9) - at(2.45e9)
+
+    assert high[1] == pytest.approx(expected(2.6e9), abs=0.01)
+    assert high[1] > 1.0
+    assert low[1] == pytest.approx(expected(2.4e9), abs=0.01)
+    assert low[1] < -1.0
+    assert high[2] == pytest.approx(2.6e9)
+    assert low[2] == pytest.approx(2.4e9)
+
+
+def test_band_edge_peak_fails():
+    freq = np.linspace(1.5e9, 3.5e9, 201)
+    with pytest.raises(MeasError, match="band edge"):
+        rf_bench.band_figures(freq, resonance(freq, 4.0e9))
+
+
+def test_band_short_record_fails():
+    freq = np.linspace(2.46e9, 3.5e9, 105)
+    with pytest.raises(MeasError, match="tilt span"):
+        rf_bench.band_figures(freq, resonance(freq, 2.5e9))
+
+
+def test_gate_phase_known_shift(tmp_path):
+    write_sweep(tmp_path)
+    # -14 dBm in is the P1dB of the synthetic sweep; 3 dB below it the gates lag 2.8 degrees
+    top = -14.0 - rf_bench.PHASE_BACKOFF_DB
+    expected = abs(gate_shift_deg(max(p for p in rf_bench.SWEEP_DBM if p <= top)))
+    assert rf_bench.gate_phase_figure(tmp_path, top) == pytest.approx(expected, abs=0.01)
+    assert 2.0 < expected < 3.0
+
+
+def test_gate_phase_lead_counts_as_much_as_a_lag(tmp_path):
+    write_sweep(tmp_path, phase_sign=-1.0)
+    lead = rf_bench.gate_phase_figure(tmp_path, -17.0)
+    write_sweep(tmp_path)
+    assert lead == pytest.approx(rf_bench.gate_phase_figure(tmp_path, -17.0), abs=0.01)
+    assert lead > 2.0
+
+
+def test_gate_phase_needs_two_levels(tmp_path):
+    write_sweep(tmp_path)
+    with pytest.raises(MeasError, match="fewer than two"):
+        rf_bench.gate_phase_figure(tmp_path, -35.0)
+
+
+def test_gate_phase_without_source_fails(tmp_path):
+    write_sweep(tmp_path, source=0.0)
+    with pytest.raises(MeasError, match="no source tone"):
+        rf_bench.gate_phase_figure(tmp_path, -17.0)

@@ -15,6 +15,8 @@ from kit_corner import chosen_corners, corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import ratios  # noqa: E402
 from meas import MeasError, parse_log_values, read_wrdata  # noqa: E402
 from meas.checks import increasing, same_length, vector  # noqa: E402
 
@@ -24,7 +26,7 @@ CELLS = Path("libs.ref") / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 DEFAULT_CORNERS = ["tt", "ss_cold", "ff_cold"]
 MAX_JOBS = 3
 CODES = [24, 32, 55]
-OFFSET = 8
+OFFSET = ratios.offset()
 HALF_WINDOW = 40
 ORDER = 5
 BIAS_FIGURES = ["code_drv", "id_ps_p", "id_ps_n", "id_drv_p", "id_drv_n", "id_ps_bias",
@@ -152,7 +154,7 @@ def run_corner(folder):
 
 def prepare(corner, folder, cells):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(corner_header(corner))
+    (folder / "corner.spice").write_text(corner_header(corner) + f".param offset={OFFSET}\n")
     (folder / "cells.spice").write_text(f".include {cells}\n")
 
 

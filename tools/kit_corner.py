@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "spurcal.limits.toml"
+CROSSINGS = Path(__file__).resolve().parent / "crossings.toml"
 
 RESCAP_NAMES = {"nom": "typical", "high": "high", "low": "low"}
 
@@ -56,9 +57,14 @@ def locked_corners():
     return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
+def crossing_corners():
+    """The crossings of the specification's ranges, by name."""
+    return {entry["name"]: entry for entry in tomllib.loads(CROSSINGS.read_text())["corner"]}
+
+
 def chosen_corners(names, tool):
-    """The locked corners of these names, in order; an unknown name stops the tool."""
-    corners = locked_corners()
+    """The locked or crossing corners of these names, in order; an unknown name stops the tool."""
+    corners = {**crossing_corners(), **locked_corners()}
     unknown = [name for name in names if name not in corners]
     if unknown:
         raise SystemExit(f"{tool}: unknown corner {', '.join(unknown)}")

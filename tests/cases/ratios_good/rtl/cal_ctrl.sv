@@ -1,0 +1,4 @@
+module cal_ctrl #(
+    parameter OFFSET = 11
+) ();
+endmodule
