@@ -52,7 +52,6 @@ xpas ddp ddn vrf_drv gp gn ibps pdp pdn vrf_ps rf_out vss passives
 * estimated wire loads, 0.1 fF/um of route
 cw_ibps ibps vss 20f
 cw_ibdrv ibdrv vss 20f
-cw_irep irep vss 30f
 cw_icmp icmp vss 20f
 cw_idacp idacp vss 20f
 cw_idacd idacd vss 20f
@@ -60,10 +59,6 @@ cw_vcas vcas vss 50f
 cw_cmp cmp vss 10f
 cw_ddp ddp vss 30f
 cw_ddn ddn vss 30f
-cw_gp gp vss 30f
-cw_gn gn vss 30f
-cw_pdp pdp vss 50f
-cw_pdn pdn vss 50f
 
 * supply decoupling
 xcdvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
