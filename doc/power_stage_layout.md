@@ -50,7 +50,7 @@ The extracted capacitance on the RF nets is larger than the schematic's estimate
 | gn | 66 | 30 |
 | irep | 42 | 30 |
 
-These are totals to every other net from build/extracted/power_stage.spice (`signoff extract signoff/power_stage.toml`). About 29 fF of each drain's total is coupling to its own cascode source, between the drain and source strips of the cascode fingers. The n side reads higher because its strips cross the p side's bus on the way to its own. With dp and dn on adjacent buses they coupled by 17 fF, and gp and gn by 16 fF. vcas now runs between the drain buses and a vss shield between the gate buses, which brings both couplings near 4 fF. The cascode drain is at each island's centre, shared by its two fingers, so its area per finger (0.725 um2) matches the schematic's. The first cut had the drains at the island ends, with twice that area.
+These are totals to every other net from build/extracted/power_stage.spice (`signoff extract signoff/power_stage.toml`). About 29 fF of each drain's total is coupling to its own cascode source, between the drain and source strips of the cascode fingers. The n side reads higher because its strips cross the p side's bus on the way to its own. With dp and dn on adjacent buses they coupled by 17 fF, and gp and gn by 16 fF. vcas now runs between the drain buses and a vss shield between the gate buses, which brings both couplings near 4 fF. The cascode drain is at each island's centre, shared by its two fingers, so its area per finger (0.725 um2) is close to the 0.75 um2 that the schematic gives. The first cut had the drains at the island ends, with twice that area.
 
 ## Results
 
