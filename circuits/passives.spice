@@ -21,6 +21,11 @@ kipn2 lip lsn 0.665
 kinp lin lsp 0.665
 kinn lin lsn 0.665
 
+* interstage damping across the power-stage gates
+* The loaded Q falls to about 4, so the power stage's swing-dependent gate capacitance
+* moves the phase less, and the driver works into a lower impedance.
+xrdamp gp gn vss sky130_fd_pr__res_high_po w=2 l=3.5 $ about 1.2 kohm
+
 * interstage tuning, with the driver drains and the power-stage gates
 xcip drvp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcin drvn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23

@@ -3,7 +3,10 @@
 
 import argparse
 import os
+import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 import tomllib
 from pathlib import Path
 
@@ -139,16 +142,77 @@ def twotone(root, title, pin_dbm):
     return code, [meas.dbm(meas.sine_power(a, rf_bench.LOAD_OHM)) for a in amps]
 
 
+RECORD_HEAD = """# Transistor two-tone at 6 dB back-off
+
+Written by `make twotone` (tools/rf_design.py). Schematic of every block, with the
+codes of the trim search; tones {lower} and {upper} GHz, each 9 dB below the output
+P1dB of a single-tone sweep at the same corner, so their total is 6 dB below it.
+IMD3 is each third-order product against its neighbouring tone.
+
+| corner | code | gain (dB) | P1dB (dBm) | total out (dBm) | IMD3 lower (dBc) | IMD3 upper (dBc) |
+|---|---|---|---|---|---|---|
+"""
+SUMMARY = re.compile(r"^(\w+): code (\d+), small-signal gain (\S+) dB, P1dB (\S+) dBm")
+TOTAL = re.compile(r"total (\S+) dBm$")
+
+
+def record_row(corner, text):
+    """One table row from a corner's printed run; anything missing stops the record."""
+    values = {}
+    for line in text.splitlines():
+        if match := SUMMARY.match(line):
+            values.update(code=match.group(2), gain=match.group(3), p1db=match.group(4))
+        elif match := TOTAL.search(line):
+            values["total"] = match.group(1)
+        elif line.startswith("imd3_"):
+            name, _, number = line.partition(" = ")
+            try:
+                value = float(number)
+            except ValueError:
+                value = float("nan")
+            if not np.isfinite(value):
+                raise meas.MeasError(f"{corner}: {line!r} is not a figure")
+            values[name] = f"{value:.2f}"
+    needed = ["code", "gain", "p1db", "total", "imd3_lower_dbc", "imd3_upper_dbc"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise meas.MeasError(f"{corner}: no {', '.join(missing)} in its run")
+    return "| " + " | ".join([corner] + [values[name] for name in needed]) + " |"
+
+
+def record(corners, build, path):
+    """Two-tone at each corner, one process each, and the table of results."""
+    def one(corner):
+        command = [sys.executable, __file__, "twotone", "--corner", corner, "--step", "3", "--build", str(build)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        (build / f"{corner}.txt").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise meas.MeasError(f"{corner}: the two-tone run failed, see {build / corner}.txt")
+        return record_row(corner, result.stdout)
+
+    build.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        rows = list(pool.map(one, corners))
+    path.write_text(RECORD_HEAD.format(lower=LOWER / 1e9, upper=UPPER / 1e9) + "\n".join(rows) + "\n")
+    print(path.read_text())
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["ac", "sweep", "twotone"])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("what", choices=["ac", "sweep", "twotone", "record"])
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--record", type=Path, help="table written by 'record'")
     parser.add_argument("--build", type=Path, required=True)
     parser.add_argument("--root", type=Path, default=TOOLS.parent, help="project copy whose circuits to use")
     parser.add_argument("--step", type=float, default=1.5, help="sweep step in dB")
     parser.add_argument("--pin", type=float, help="two-tone input per tone in dBm, in place of a sweep")
     args = parser.parse_args()
-    corner = chosen_corners([args.corner], "rf_design")[0]
+    if args.what == "record":
+        names = args.corner or ["tt", "ss_hot", "ss_cold", "ff_cold"]
+        chosen_corners(names, "rf_design")
+        record(names, args.build.resolve(), args.record)
+        return 0
+    corner = chosen_corners(args.corner or ["tt"], "rf_design")[0]
     folder = args.build.resolve() / corner["name"]
     prepare(corner, folder, args.root.resolve())
     root = args.root.resolve()
