@@ -206,6 +206,7 @@ def main():
     parser.add_argument("--root", type=Path, default=TOOLS.parent, help="project copy whose circuits to use")
     parser.add_argument("--step", type=float, default=1.5, help="sweep step in dB")
     parser.add_argument("--pin", type=float, help="two-tone input per tone in dBm, in place of a sweep")
+    parser.add_argument("--offset", type=int, help="driver code offset for this run, in place of the logic's")
     args = parser.parse_args()
     if args.what == "record":
         names = args.corner or ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -213,6 +214,8 @@ def main():
         record(names, args.build.resolve(), args.record)
         return 0
     corner = chosen_corners(args.corner or ["tt"], "rf_design")[0]
+    if args.offset is not None:
+        rf_bench.OFFSET = args.offset
     folder = args.build.resolve() / corner["name"]
     prepare(corner, folder, args.root.resolve())
     root = args.root.resolve()

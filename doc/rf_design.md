@@ -1,0 +1,75 @@
+# RF path: tuning, damping and the IM3 budget
+
+The RF path is a cascoded driver, an interstage transformer (4 nH to 4 nH, Q 10, k 0.7) tuned by kit MIMs on both windings, a cascoded power stage and an output balun. This note records how the interstage was set, what it does to the AM-AM and AM-PM of each stage, and what the transistor two-tone gives. Every figure here is a schematic figure unless it says extracted power stage, and each names the run that made it.
+
+## Interstage damping
+
+The first cut's interstage ran at its unloaded Q of 10. The power stage's gate capacitance grows with the swing in deep class AB, so it detuned the interstage as the drive rose, and the phase at the power-stage gates moved by about 9 degrees up to 3 dB below P1dB at tt. That AM-PM, more than the AM-AM, set IMD3.
+
+We now load the secondary with a kit res_high_po of about 1.2 kohm across the gates (xrdamp in circuits/passives.spice). It costs about 6 dB of gain at tt, which the budget leaves room for, and it lowers the impedance that the driver works into, so the driver's own swing grows for a given gate swing.
+
+| variant (tt) | gain (dB) | phase at gates, P1dB - 3 dB (deg) | IMD3 lower / upper (dBc) |
+|---|---|---|---|
+| no damping (first cut) | 26.7 | 9 | -30.05 / -26.99 |
+| 1.2 kohm across the gates, interstage MIMs 1 to 2 % wider | 20.7 | 4.7 | -31.68 / -31.25 |
+| 0.6 kohm across the gates | 18.4 | 3.4 | -33.28 / -32.68 |
+
+The runs are `python3 tools/rf_design.py twotone --corner tt --step 3 --root COPY --build DIR` on copies of circuits/ with the change in the first column (the first row is the committed circuit of the first cut, run with `--step 1.5`). Gain here is the transducer gain from the sweep's two lowest levels.
+
+0.6 kohm would meet the gate-phase aim better but leaves about 14 dB at ss_hot once the power stage is extracted, so 1.2 kohm was kept (see the cap corners below).
+
+### Gate capacitance compensation
+
+A pfet_01v8 across each gate (gate on the power-stage gate, source, drain and body at vdd, 90 um by 0.5 um) was tried as a capacitance of opposite slope. It changed neither the tuning (60 um and 90 um moved the interstage peak by 10 MHz) nor IMD3 (-33.10 / -32.81 dBc with 0.6 kohm, against -33.28 / -32.68 without). At 1.3 V of source-gate voltage the device is barely inverted and its channel does not follow at 2.5 GHz, so it adds almost no capacitance of either slope. It is not in the circuit. A compensation that works would need its source held about a threshold above the gate's DC level by a bias of its own, which is not built.
+
+## Centring
+
+With the extracted power stage (the wiring adds 52 and 66 fF on the gates and about 80 fF on the drains), the composite gain peaks at 2.50 GHz at tt with a tilt of +0.15 dB (gain at 2.55 GHz minus gain at 2.45 GHz), from `signoff sim signoff/spurcal.toml sparam --corner tt`. The schematic alone peaks about 20 MHz higher, so the tuning MIMs were left as they were for the extracted stage.
+
+## Cap corners
+
+The kit's MIM corners move the peak by about 5 %, and the damped interstage does not absorb that. sparam on the extracted power stage, 1.2 kohm damping:
+
+| corner | gain (dB) | tilt (dB) | peak (GHz) |
+|---|---|---|---|
+| tt | 21.36 | +0.15 | 2.50 |
+| ss_hot (cap high) | 18.57 | -2.30 | 2.39 |
+| ss_cold (cap high) | 22.50 | -2.37 | 2.39 |
+| ff_cold (cap low) | 23.68 | +2.27 | 2.62 |
+
+The row of our own, tilt within plus or minus 1 dB, is missed at three corners. Three attempts, each a `signoff sim signoff/spurcal.toml sparam --corner C` run at tt, ss_hot and ff_cold:
+
+1. Centring alone, 1.2 kohm across the gates: the table above, -2.30 to +2.27 dB.
+2. 0.6 kohm across the gates: 19.23, 17.20 and 21.66 dB of gain, tilt +0.25, -1.67 and +1.72 dB. Lower Q in the interstage halves its share of the tilt, but the output balun, loaded by 50 ohm, moves with the same MIM corner and stays.
+3. 1.2 kohm across the gates and 1.2 kohm across the driver drains: 18.01, 16.25 and 20.56 dB, tilt +0.20, -1.42 and +1.43 dB.
+
+Each halving of the loaded Q costs about 1 to 2 dB of gain at ss_hot and buys only a few tenths of a dB of tilt, because both tanks move together. A lower Q alone cannot reach plus or minus 1 dB with 14 dB left at ss_hot, so we choose the 2-bit switched MIM trim on each tank (about 6 % steps, set once per die at test through the logic, and picked in the benches by a trim search on gain at 2.5 GHz). It needs the register interface of the logic and is not built yet, so the tilt row stays pending with its best figure.
+
+## IM3 budget and the driver
+
+The driver is biased above the gm3 zero crossing and the power stage below it. At 6 dB back-off the driver should compress by as much as the power stage expands. With the damped interstage at tt the power stage expands by about 0.4 dB by P1dB - 6 dB while the driver compresses by about 0.1 dB (tools/rf_design.py sweep at tt, below), so the driver still carries only a small part of the cancellation.
+
+The two-tone hardly moves with the driver's bias. At a fixed input of -15.2 dBm per tone at tt, changing the driver code offset from 0 to 16 (driver DAC current 1.6 to 2.4 mA) moves the worse sideband from -31.17 to -30.45 dBc:
+
+| driver code offset | output per tone (dBm) | IMD3 lower / upper (dBc) |
+|---|---|---|
+| 0 | 4.22 / 4.89 | -33.08 / -31.17 |
+| 4 | 4.67 / 5.34 | -32.74 / -30.90 |
+| 8 | 5.04 / 5.73 | -32.48 / -30.70 |
+| 12 | 5.37 / 6.06 | -32.26 / -30.55 |
+| 16 | 5.65 / 6.34 | -32.07 / -30.45 |
+
+Run: `python3 tools/rf_design.py twotone --pin -15.2 --offset N --build DIR` on the committed circuit (schematic power stage). The improvement over the first cut comes from the lower AM-PM, not from a cancellation that the driver's bias controls. Making the driver's term count needs a driver closer to its own crossing or a smaller driver at a higher density, which changes the driver's bias device and DAC and is the next step.
+
+## Two-tone over corners
+
+Worse sideband at 6 dB back-off, 1.2 kohm damping, interstage MIMs 1 to 2 % wider (the variant of the second row above), schematic, `tools/rf_design.py twotone --corner C --step 3`:
+
+| corner | gain (dB) | P1dB (dBm) | IMD3 lower / upper (dBc) |
+|---|---|---|---|
+| tt | 20.67 | 14.48 | -31.68 / -31.25 |
+| ss_hot | 17.36 | 11.57 | -32.64 / -36.16 |
+| ss_cold | 21.43 | 15.33 | -31.51 / -34.93 |
+| ff_cold | 24.75 | 14.89 | -32.19 / -30.32 |
+
+The first cut gave -24.9 to -26.3 dBc on the worse sideband. The sidebands now split by up to 3.5 dB, following the tilt of the cap corners. The stage tables of these runs show why the balance moves with the corner: at ss_hot and ss_cold the driver expands slightly (up to +0.15 dB) along with the power stage, so nothing cancels there, while at ff_cold the driver compresses by 0.9 dB at -9 dBm of input. The driver's bias follows code plus offset, in absolute current, while its distance from its own zero crossing moves with the corner. `make twotone` repeats these runs on the committed circuit and writes doc/twotone.md. The IMD3 row of the specification is judged on the model.
