@@ -47,7 +47,19 @@ Each halving of the loaded Q costs about 1 to 2 dB of gain at ss_hot and buys on
 
 ## IM3 budget and the driver
 
-The driver is biased above the gm3 zero crossing and the power stage below it. At 6 dB back-off the driver should compress by as much as the power stage expands. With the damped interstage at tt the power stage expands by about 0.4 dB by P1dB - 6 dB while the driver compresses by about 0.1 dB (tools/rf_design.py sweep at tt, below), so the driver still carries only a small part of the cancellation.
+The driver is biased above the gm3 zero crossing and the power stage below it. At 6 dB back-off the driver should compress by as much as the power stage expands. With the damped interstage at tt the power stage expands by about 0.4 dB by P1dB - 6 dB while the driver compresses by about 0.2 dB (the table below), so the driver still carries only a small part of the cancellation.
+
+Per-stage AM-AM and AM-PM at tt against the lowest level, from `python3 tools/rf_design.py sweep --corner tt --step 3` on the committed circuit (schematic power stage, small-signal gain 20.44 dB, P1dB 14.18 dBm at -5.27 dBm of input). The driver column is its drain against the source, the gate column the power-stage gates against the source, and the power-stage column the output against its gates.
+
+| input (dBm) | output (dBm) | driver (dB, deg) | gates (dB, deg) | power stage (dB, deg) | whole (dB, deg) |
+|---|---|---|---|---|---|
+| -18 | 2.50 | -0.06, 0.59 | -0.07, 0.61 | +0.13, 0.54 | +0.05, 1.15 |
+| -15 | 5.55 | -0.10, 1.25 | -0.13, 1.30 | +0.24, 1.15 | +0.11, 2.45 |
+| -12 | 8.66 | -0.16, 2.38 | -0.20, 2.52 | +0.41, 2.14 | +0.21, 4.65 |
+| -9 | 11.69 | -0.24, 3.84 | -0.31, 4.11 | +0.56, 3.20 | +0.25, 7.31 |
+| -6 | 13.92 | -0.42, 5.42 | -0.51, 5.84 | -0.01, 3.82 | -0.52, 9.66 |
+
+The phase at the power-stage gates moves by about 4.5 degrees by 3 dB below the input P1dB, against the aim of about 1 degree, and most of it is already at the driver's drain, the other winding of the same interstage. The gate-phase row of our own stays pending with that figure.
 
 The two-tone hardly moves with the driver's bias. At a fixed input of -15.2 dBm per tone at tt, changing the driver code offset from 0 to 16 (driver DAC current 1.6 to 2.4 mA) moves the worse sideband from -31.17 to -30.45 dBc:
 
