@@ -8,7 +8,7 @@ spurcal comparator check: decisions half an LSB either side of 30 x iref
 .include ../circuits/comparator.spice
 
 xbias vdd vrf vss iref ivcas icmpb idacp idacd bias_ref
-xvcg ivcas vrf vcas vss vcas_gen
+xvcg ivcas vrf vdd vss vcas vcas_ok vcas_gen
 vmcmp icmp icmpb 0
 xcmp vdd vrf vss irep icmp cmp comparator
 

@@ -9,7 +9,7 @@ spurcal comparator power-up: bias_ref and comparator from zero supplies
 .include ../circuits/comparator.spice
 
 xbias vdd vrf vss iref ivcas icmp idacp idacd bias_ref
-xvcg ivcas vrf vcas vss vcas_gen
+xvcg ivcas vrf vdd vss vcas vcas_ok vcas_gen
 xcmp vdd vrf vss irep icmp cmp comparator
 
 * supplies and reference ramp together in 1 us

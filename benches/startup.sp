@@ -1,7 +1,7 @@
 spurcal bias_ref start-up: settling of the self-biased reference after the vdd ramp
 
 xdut vdd vrf vss iref ivcas icmp idacp idacd bias_ref
-xvcg ivcas vrf vcas vss vcas_gen
+xvcg ivcas vrf vdd vss vcas vcas_ok vcas_gen
 
 * supplies
 vss vss 0 0

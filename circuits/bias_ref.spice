@@ -38,6 +38,6 @@ xnmdd1 sdd1 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 xncdd1 idacd vcn sdd1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
 
 * sink current for the cascode gate generator
-xnv nvd ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of na
-xnvc ivcas vdd nvd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeps vrf_aux off nv
+xnv nvd iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ iref mirror unit, 50 uA
+xnvc ivcas vdd nvd vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ keeps vrf_aux off nv
 .ends bias_ref

@@ -13,7 +13,7 @@ xlogic vdd vss clk rst_n cmp lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5
 
 * bias
 xref vdd vrf_aux vss iref ivcas icmp idacp idacd bias_ref
-xvcg ivcas vrf_aux vcas vss vcas_gen
+xvcg ivcas vrf_aux vdd vss vcas vcas_ok vcas_gen
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * logic buffers to the DAC switches
