@@ -47,6 +47,26 @@ if settle < 0
   let settle = 0
 end
 echo "settle_us = $&settle"
+
+* cascode gate, within 1% of its final value
+let vcas = v(vcas) - v(vss)
+let vcas_final = vcas[last]
+if vcas_final < 1
+  echo "startup: vcas did not come up, v(vcas) = $&vcas_final"
+  quit 1
+end
+let vcas_dev = abs(vcas - vcas_final) / vcas_final
+let t_vcas = -1
+meas tran t_vcas when vcas_dev=0.01 cross=last
+if t_vcas < 0
+  echo "startup: vcas settling measure failed"
+  quit 1
+end
+let vcas_settle = (t_vcas - tend) * 1e6
+if vcas_settle < 0
+  let vcas_settle = 0
+end
+echo "vcas_settle_us = $&vcas_settle"
 quit 0
 .endc
 
