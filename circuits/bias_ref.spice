@@ -1,5 +1,5 @@
 * bias_ref: self-biased reference and iref mirrors
-.subckt bias_ref vdd vrf_aux vss iref ivcas icmp idacp idacd
+.subckt bias_ref vdd vrf_aux vss iref ivcas icmp idacp idacd vrf_ok
 
 * beta multiplier
 xpa pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short L keeps Vsg low at ss_cold
@@ -36,6 +36,24 @@ xnmdd0 sdd0 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 xncdd0 idacd vcn sdd0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
 xnmdd1 sdd1 iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
 xncdd1 idacd vcn sdd1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
+
+* vrf_aux detector
+* The sensed current (vrf_aux - Vgs) / R is set against a 10 uA copy of iref,
+* so the trip point is near 2.8 V. While vrf_ok is low a further 1 uA copy
+* is added, which gives about 0.2 V of hysteresis.
+xrok vrf_aux okd vss sky130_fd_pr__res_high_po w=0.35 l=168 $ about 190 kohm, trips near 2.85 V at ss and 2.6 V at tt
+xnokd okd okd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense diode
+xnokm okm okd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of okd
+xpokd okm okm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the sense current up
+xpokm okc okm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of pokd
+xnoks sok iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, a fifth of a mirror unit
+xnoksc okc vcn sok vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xnokh sokh iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA of hysteresis
+xnokhs okc okn sokh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while vrf_ok is low
+xpoki1 okn okc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xnoki1 okn okc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xpoki2 vrf_ok okn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xnoki2 vrf_ok okn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 * sink current for the cascode gate generator
 xnv nvd ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of na

@@ -6,8 +6,8 @@
 * the middle of an output edge about 350 ps later. Simulation time of the
 * Verilog model is 1 ps.
 
-.subckt cal_ctrl vdd vss clk rst_n cmp cp0 cp1 cp2 cp3 cp4 cp5 cd0 cd1 cd2 cd3
-+ cd4 cd5 half_en cal_done cal_err
+.subckt cal_ctrl vdd vss clk rst_n cmp bias_ok cp0 cp1 cp2 cp3 cp4 cp5 cd0 cd1
++ cd2 cd3 cd4 cd5 half_en cal_done cal_err
 
 * Start-up reset
 * Icarus misses a reset that is already low at time 0, and the logic would
@@ -19,12 +19,12 @@ brst_boot rst_boot vss v = max(v(boot_set, vss), min(v(boot_clear, vss),
 + v(rst_n, vss)))
 
 * Inputs
-ain [%vd(clk vss) %vd(rst_boot vss) %vd(cmp vss)] [clk_d rst_n_d cmp_d]
-+ cal_ctrl_in
+ain [%vd(clk vss) %vd(rst_boot vss) %vd(cmp vss) %vd(bias_ok vss)]
++ [clk_d rst_n_d cmp_d bias_ok_d] cal_ctrl_in
 
 * Logic
 * Each Verilog vector enters the d_cosim ports MSB first.
-alogic [clk_d rst_n_d cmp_d]
+alogic [clk_d rst_n_d cmp_d bias_ok_d]
 + [cp5_d cp4_d cp3_d cp2_d cp1_d cp0_d cd5_d cd4_d cd3_d cd2_d cd1_d cd0_d
 + half_en_d cal_done_d cal_err_d] cal_ctrl_vvp
 

@@ -1,20 +1,25 @@
 * spurcal top: analog core with its logic buffers, and the whole IP with cal_ctrl
 
 .subckt spurcal rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss clk rst_n iref cal_done cal_err
-xcore rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss iref cmp
+xcore rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss iref cmp bias_ok
 + lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf cal_done spurcal_core
-xlogic vdd vss clk rst_n cmp lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5
-+ lhalf cal_done cal_err cal_ctrl
+xlogic vdd vss clk rst_n cmp bias_ok lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3
++ ld4 ld5 lhalf cal_done cal_err cal_ctrl
 .ends spurcal
 
 * The RF benches drive lp*, ld*, lhalf and ldone from held logic levels in place of cal_ctrl.
 .subckt spurcal_core rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss iref cmp
-+ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone
++ bias_ok lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone
 
 * bias
-xref vdd vrf_aux vss iref ivcas icmp idacp idacd bias_ref
+xref vdd vrf_aux vss iref ivcas icmp idacp idacd vrf_ok bias_ref
 xvcg ivcas vrf_aux vcas vss vcas_gen
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* bias_ok holds the calibration until vrf_aux and vcas are up
+* The tie cell stands in for the cascode-gate generator's vcas_ok output.
+xtieok vss vss vdd vdd vcas_ok vcas_ok_lo sky130_fd_sc_hd__conb_1
+xbiasok vrf_ok vcas_ok vss vss vdd vdd bias_ok sky130_fd_sc_hd__and2_1
 
 * logic buffers to the DAC switches
 xbp0 lp0 vss vss vdd vdd bp0 sky130_fd_sc_hd__buf_2
@@ -52,6 +57,7 @@ xpas ddp ddn vrf_drv gp gn ibps pdp pdn vrf_ps rf_out vss passives
 * estimated wire loads, 0.1 fF/um of route
 cw_ibps ibps vss 20f
 cw_ibdrv ibdrv vss 20f
+cw_bias_ok bias_ok vss 10f
 cw_irep irep vss 30f
 cw_icmp icmp vss 20f
 cw_idacp idacp vss 20f

@@ -1,8 +1,10 @@
-// Calibration controller. After reset it waits 64 cycles for the bias
-// reference, checks that the comparator reads low at code 1 and high at
-// code 63, and then runs a 6-bit SAR on the power-stage code, one 4-cycle step
-// a bit. The driver code is that result plus OFFSET, and a failed check or a
-// driver code above 63 raises cal_err and starts again from the wait.
+// Calibration controller. After reset, and once bias_ok has been high for 64
+// cycles, it checks that the comparator reads low at code 1 and high at code
+// 63, and then runs a 6-bit SAR on the power-stage code, one 4-cycle step a
+// bit. The driver code is that result plus OFFSET, and a failed check or a
+// driver code above 63 raises cal_err and starts again from the wait. A fall
+// of bias_ok before cal_done sends it back to the wait with code 0 and leaves
+// cal_err as it was; after cal_done bias_ok is ignored and the codes hold.
 
 `timescale 1ns/1ps
 
@@ -12,6 +14,7 @@ module cal_ctrl #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       bias_ok,
     output logic [5:0] code_ps,
     output logic [5:0] code_drv,
     output logic       half_en,
@@ -44,6 +47,21 @@ module cal_ctrl #(
     end
 
     assign reset_sync_n = reset_pipe[1];
+
+    // bias_ok synchroniser
+    // It clears with rst_n, not with reset_sync_n, so it fills alongside the
+    // reset synchroniser and a bias_ok that is already high costs no cycle.
+    logic [1:0] bias_pipe;
+    logic       bias_ready;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            bias_pipe <= 2'b00;
+        else
+            bias_pipe <= {bias_pipe[0], bias_ok};
+    end
+
+    assign bias_ready = bias_pipe[1];
 
     // Comparator synchroniser
     logic [1:0] cmp_pipe;
@@ -80,6 +98,14 @@ module cal_ctrl #(
             half_en    <= 1'b0;
             cal_done   <= 1'b0;
             cal_err    <= 1'b0;
+        end else if (!bias_ready && state != S_DONE) begin
+            // Wait from the start again, counting as after reset, so the
+            // 64 cycles run from the bias_ok release.
+            state      <= S_WAIT;
+            wait_count <= 6'(RESET_SYNC_CYCLES);
+            step_count <= 2'd0;
+            trial_bit  <= 6'd0;
+            code_ps    <= 6'd0;
         end else begin
             step_count <= step_count + 2'd1;
 

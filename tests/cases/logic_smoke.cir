@@ -13,7 +13,7 @@ vclk clk 0 pulse(0 {vdd} 50n 100p 100p {period/2 - 100p} {period})
 * start-up reset in cal_ctrl.spice.
 vrst rst_n 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 
-xdut vdd 0 clk rst_n cmp cp0 cp1 cp2 cp3 cp4 cp5 cd0 cd1 cd2 cd3 cd4 cd5
+xdut vdd 0 clk rst_n cmp vdd cp0 cp1 cp2 cp3 cp4 cp5 cd0 cd1 cd2 cd3 cd4 cd5
 + half_en cal_done cal_err cal_ctrl
 
 * Output loads, about one buffer input each

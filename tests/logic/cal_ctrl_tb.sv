@@ -7,7 +7,7 @@ module cal_ctrl_tb;
     localparam int OFFSET = 8;
     localparam int DONE_CYCLE = 98;
     localparam int WAIT_CYCLES = 64;
-    localparam int TRACE_CYCLES = 260;
+    localparam int TRACE_CYCLES = 400;
 
     localparam int CMP_NORMAL = 0;
     localparam int CMP_STUCK_HIGH = 1;
@@ -16,6 +16,7 @@ module cal_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       cmp;
+    logic       bias_ok = 1'b1;
     logic [5:0] code_ps;
     logic [5:0] code_drv;
     logic       half_en;
@@ -26,6 +27,7 @@ module cal_ctrl_tb;
         .clk(clk),
         .rst_n(rst_n),
         .cmp(cmp),
+        .bias_ok(bias_ok),
         .code_ps(code_ps),
         .code_drv(code_drv),
         .half_en(half_en),
@@ -213,6 +215,64 @@ module cal_ctrl_tb;
         check(unknown_cycles == 0, $sformatf("%s: X or Z on outputs in %0d cycles", name, unknown_cycles));
     endtask
 
+
+    // bias_ok low from reset, then released at cycle ok_cycle: the wait and
+    // the 98 cycles run from there, with no cal_err meanwhile.
+    task automatic expect_held(input int code, input int ok_cycle);
+        string name;
+        int done_at;
+
+        name = $sformatf("bias_ok released at cycle %0d", ok_cycle);
+        bias_ok = 1'b0;
+        restart(code + 0.5, CMP_NORMAL);
+        record(1, ok_cycle);
+        @(negedge clk);
+        bias_ok = 1'b1;
+        record(ok_cycle + 1, ok_cycle + DONE_CYCLE + 10);
+
+        check(trace_ps[ok_cycle] == 0 && driver_idle(1, ok_cycle),
+              $sformatf("%s: codes moved while held", name));
+        check(first_high_err(ok_cycle + DONE_CYCLE + 10) == 0, $sformatf("%s: cal_err raised", name));
+        done_at = first_high_done(ok_cycle + DONE_CYCLE + 10);
+        check(done_at == ok_cycle + DONE_CYCLE,
+              $sformatf("%s: cal_done at cycle %0d, expected %0d", name, done_at, ok_cycle + DONE_CYCLE));
+        check(trace_ps[done_at] == code && trace_drv[done_at] == code + OFFSET,
+              $sformatf("%s: codes %0d/%0d", name, trace_ps[done_at], trace_drv[done_at]));
+        check(unknown_cycles == 0, $sformatf("%s: X or Z on outputs in %0d cycles", name, unknown_cycles));
+    endtask
+
+    // bias_ok falls at cycle drop for gap cycles, before cal_done: code 0
+    // within three cycles, no cal_err, and a full new start from its return.
+    task automatic expect_restart(input int code, input int drop, input int gap);
+        string name;
+        int done_at;
+        int back;
+        bit held;
+
+        name = $sformatf("bias_ok low at cycles %0d to %0d", drop, drop + gap);
+        back = drop + gap;
+        restart(code + 0.5, CMP_NORMAL);
+        record(1, drop);
+        @(negedge clk);
+        bias_ok = 1'b0;
+        record(drop + 1, back);
+        @(negedge clk);
+        bias_ok = 1'b1;
+        record(back + 1, back + DONE_CYCLE + 10);
+
+        held = 1'b1;
+        for (int cycle = drop + 3; cycle <= back + 2; cycle++)
+            held &= (trace_ps[cycle] == 0);
+        check(held, $sformatf("%s: code_ps not 0 from three cycles after the fall", name));
+        check(first_high_err(back + DONE_CYCLE + 10) == 0, $sformatf("%s: cal_err raised", name));
+        done_at = first_high_done(back + DONE_CYCLE + 10);
+        check(done_at == back + DONE_CYCLE,
+              $sformatf("%s: cal_done at cycle %0d, expected %0d", name, done_at, back + DONE_CYCLE));
+        check(driver_idle(1, done_at - 1), $sformatf("%s: driver enabled early", name));
+        check(trace_ps[done_at] == code, $sformatf("%s: code_ps %0d", name, trace_ps[done_at]));
+        check(unknown_cycles == 0, $sformatf("%s: X or Z on outputs in %0d cycles", name, unknown_cycles));
+    endtask
+
     int sar_cycle [0:13];
     int sar_code  [0:13];
     int err_at;
@@ -285,6 +345,28 @@ module cal_ctrl_tb;
         #1;
         check(outputs_known() && code_ps == 0, "mid-search reset: outputs moved in reset");
         expect_pass(11);
+
+        // bias_ok holds the wait
+        expect_held(27, 40);
+        expect_held(44, 230);
+
+        // bias_ok falls in the wait, the end checks and the search
+        expect_restart(17, 30, 5);
+        expect_restart(17, 66, 12);
+        expect_restart(50, 85, 1);
+
+        // bias_ok falls after cal_done: the codes hold
+        restart(35.5, CMP_NORMAL);
+        record(1, DONE_CYCLE + 5);
+        @(negedge clk);
+        bias_ok = 1'b0;
+        target = 10.5;
+        record(DONE_CYCLE + 6, TRACE_CYCLES);
+        check(trace_done[TRACE_CYCLES] === 1'b1 && trace_ps[TRACE_CYCLES] == 35
+              && trace_drv[TRACE_CYCLES] == 35 + OFFSET && trace_half[TRACE_CYCLES] === 1'b1
+              && first_high_err(TRACE_CYCLES) == 0,
+              "bias_ok low after cal_done: codes or flags moved");
+        bias_ok = 1'b1;
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed != 0);
