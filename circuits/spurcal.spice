@@ -39,12 +39,12 @@ xbdn ldone vss vss vdd vdd bdone sky130_fd_sc_hd__buf_2
 xbdi bdone vss vss vdd vdd bdone_n sky130_fd_sc_hd__inv_2
 
 * DACs; the driver's runs at twice the unit and has no half cell
-xdacp vdd vss idacp bp0 bp1 bp2 bp3 bp4 bp5 bph ibps idac6
-xdacd vdd vss idacd bd0 bd1 bd2 bd3 bd4 bd5 vss ibdrv idac6
+xdacp vdd vss idacp bp0 bp1 bp2 bp3 bp4 bp5 bph dacps idac6
+xdacd vdd vss idacd bd0 bd1 bd2 bd3 bd4 bd5 vss dacdrv idac6
 
-* bias devices, 14 and 10 um2 against the replica that they must track
-xbdp ibps vss bias_dev w=96 nf=24
-xbdd ibdrv vss bias_dev w=68 nf=17
+* bias devices, 15 and 10.5 um2 against the replica that they must track
+xbdp dacps dacps ibps vcas vdd vss bias_dev w=100 nf=20 shift=3.5
+xbdd dacdrv dacdrv ibdrv vcas vdd vss bias_dev w=70 nf=14 shift=1
 
 * calibration comparator
 xcmp vdd vrf_aux vss irep icmp cmp comparator
@@ -57,6 +57,8 @@ xpas ddp ddn vrf_drv gp gn ibps pdp pdn vrf_ps rf_out vss passives
 * estimated wire loads, 0.1 fF/um of route
 cw_ibps ibps vss 20f
 cw_ibdrv ibdrv vss 20f
+cw_dacps dacps vss 20f
+cw_dacdrv dacdrv vss 20f
 cw_bias_ok bias_ok vss 10f
 cw_irep irep vss 30f
 cw_icmp icmp vss 20f
