@@ -41,7 +41,7 @@ xncdd1 idacd vcn sdd1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40
 * The sensed current (vrf_aux - Vgs) / R is set against a 10 uA copy of iref,
 * so the trip point is near 2.8 V. While vrf_ok is low a further 1 uA copy
 * is added, which gives about 0.2 V of hysteresis.
-xrok vrf_aux okd vss sky130_fd_pr__res_high_po w=0.35 l=168 $ about 190 kohm, trips near 2.85 V at ss and 2.6 V at tt
+xrok vrf_aux okd vss sky130_fd_pr__res_high_po w=0.35 l=168 $ about 170 kohm, trips near 2.85 V at ss and 2.6 V at tt
 xnokd okd okd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense diode
 xnokm okm okd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of okd
 xpokd okm okm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the sense current up

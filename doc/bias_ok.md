@@ -1,0 +1,79 @@
+# bias_ok
+
+The calibration must not start before the replica's mirror has headroom on vrf_aux and vcas has settled, or the search can settle at a wrong code with no cal_err (R16, R17 and R20 in the design review). One signal, bias_ok, holds the SAR in its wait state until both are in range. It is the AND of two flags, made by a sky130_fd_sc_hd__and2_1 in spurcal_core:
+
+| signal | source | high when |
+|---|---|---|
+| vrf_ok | vrf_aux detector in bias_ref | vrf_aux above about 2.35 to 2.9 V, with 0.2 V of hysteresis |
+| vcas_ok | cascode-gate generator | vcas within about 2 % of its final value |
+| bias_ok | and2_1 in spurcal_core, to cal_ctrl | both |
+
+In this version vcas_ok is driven high by a sky130_fd_sc_hd__conb_1 tie cell next to the AND. The generator's own vcas_ok output takes its place when the two are joined, and until then nothing here waits for vcas.
+
+## vrf_aux detector
+
+A res_high_po of about 170 kohm (w = 0.35, l = 168) from vrf_aux feeds a diode-connected nfet_01v8. Its current is mirrored up through a pfet pair into a node that a cascoded 10 uA copy of iref pulls down, so the node rises once (vrf_aux - Vgs) / R passes 10 uA. Two minimum inverters make vrf_ok and its complement. While vrf_ok is low, a further 1 uA copy of iref is switched onto the node, so the falling trip point lies about 0.2 V below the rising one. The detector draws about 15 uA from vrf_aux at 3.3 V, and no thin gate sees vrf_aux.
+
+Trip points from `make vrf-detect` (benches/vrf_detect.sp, vrf_aux ramped up and down at 20 mV/us, schematic, sign-off's ngspice settings):
+
+| corner | rising (V) | falling (V) | hysteresis (V) |
+|---|---|---|---|
+| tt | 2.603 | 2.408 | 0.195 |
+| ss_hot | 2.887 | 2.678 | 0.210 |
+| ss_cold | 2.855 | 2.638 | 0.217 |
+| ff_cold | 2.351 | 2.160 | 0.191 |
+
+The rising point has to lie between the replica mirror's headroom limit and the lowest RF supply of 3.0 V. In trim searches made while designing (not kept), the code at tt held at 33 from 2.8 down to 2.5 V of vrf_aux and moved to 34 at 2.4 V and 39 at 2.2 V, and at ss_cold it moved from 35 to 36 at 2.5 V and the search failed at 2.4 V. The trip point follows the res_high_po corner, which is high at ss, where the limit is highest too. The margin to 3.0 V is smallest at ss_hot (0.11 V).
+
+Note that the detector compares against iref. With iref missing, vrf_ok rises as soon as vrf_aux passes about 0.8 V. The end checks then raise cal_err as before, and vcas_ok does not depend on iref.
+
+## cal_ctrl
+
+cal_ctrl takes bias_ok through a two-flop synchroniser that clears with rst_n, so a bias_ok that is already high at reset release costs no cycle and the search still ends 98 cycles after release.
+
+| bias_ok low | what cal_ctrl does |
+|---|---|
+| from reset release | holds the wait count at its start, and counts the 64 cycles from the release of bias_ok, so cal_done comes 98 cycles after it |
+| in the wait, the end checks or the search | goes back to the wait with code_ps at 0 within three cycles, leaves cal_err as it was, and starts again in full once bias_ok returns |
+| after cal_done | nothing; the codes, half_en, cal_done and cal_err hold until the next reset |
+
+We keep the codes after cal_done because they depend on device ratios, not on vrf_aux, and a new search with the RF path running would step both stages' bias. A dip of bias_ok is not a range fault, so it raises no cal_err, while a cal_err from an earlier failed check stays up until a calibration completes. A pulse shorter than a clock period may or may not reach the synchroniser's output. Either way the result is one of the cases above.
+
+The Icarus testbench (tests/logic/cal_ctrl_tb.sv, `make test`) checks bias_ok released at cycles 40 and 230 (cal_done exactly 98 cycles later with the right codes and no cal_err), bias_ok falling for 5 cycles in the wait, for 12 cycles during the end checks and for 1 cycle during the search (code 0 from three cycles after the fall, full restart, no cal_err), and bias_ok falling after cal_done with the target moved (codes and flags hold). It reports 154 checks passed. The d_cosim wrapper passes bias_ok as the fourth bit of its input vector.
+
+## bias_ok bench
+
+benches/bias_ok.sp runs the whole IP with cal_ctrl in d_cosim. Its parameters are rf_ramp_us, the ramp of all three RF supplies from reset release at 1.5 us, and iref_delay_us, the time after reset release at which iref reaches 50 uA after a 1 us ramp. A timer starts at cal_done, the 2.5 GHz tone (5 mV per side) begins 0.5 us after it and the run stops 30 ns later, so the tone follows cal_done wherever it falls. benches/bias_ok_post.py counts cycles from the later of reset release and the last rise of bias_ok before cal_done, takes Iq between 0.3 us after cal_done and the tone, and fails on a log that shows the logic model did not load.
+
+| figure | meaning |
+|---|---|
+| ok_cycles | clock cycles from the release to cal_done |
+| release_us | time of the release |
+| code_ps | power-stage code |
+| iq_error_pct | power-stage Iq against N x M x iref |
+| iq_ps_ma | power-stage Iq |
+| cal_err | 1 if cal_err rose after reset release, else 0 |
+| gain_db | gain of the tone |
+
+The rows of the project's own configuration are late_rf_cycles, late_rf_iq and late_rf_cal_err (rf_ramp_us = 100, iref_delay_us = 0) and late_iref_cycles, late_iref_iq and late_iref_cal_err (rf_ramp_us = 1, iref_delay_us = 2), with at most 200 cycles, at most 10 % and exactly 0.
+
+Results from `signoff sim signoff/spurcal.toml bias_ok --corner C --samples 0 --at rf_ramp_us=R --at iref_delay_us=D` (schematic), with the CPU time of each run:
+
+| case | corner | release (us) | ok_cycles | code_ps | iq_error_pct | cal_err | gain_db | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| RF ramp of 100 us | tt | 80.41 | 97.92 | 39 | 2.31 | 0 | 28.28 | 385 |
+| RF ramp of 100 us | ss_hot | 97.77 | 97.31 | 40 | 1.39 | 0 | 22.07 | 359 |
+| RF ramp of 100 us | ss_cold | 96.69 | 97.09 | 41 | 1.79 | 0 | 26.07 | 406 |
+| RF ramp of 100 us | ff_cold | 66.84 | 97.63 | 37 | 4.23 | 0 | 28.73 | 333 |
+| iref 2 us late | tt | 1.71 | 97.95 | 39 | 2.82 | 0 | 28.43 | 75 |
+| iref 2 us late | ss_hot | 1.72 | 97.83 | 40 | 1.39 | 0 | 22.07 | 109 |
+| iref 2 us late | ss_cold | 1.76 | 97.46 | 41 | 1.79 | 0 | 26.07 | 121 |
+| iref 2 us late | ff_cold | 1.70 | 97.02 | 36 | 3.55 | 0 | 28.78 | 93 |
+
+With the RF supplies ramping, the search now ends at the codes that main finds with the supplies up (39, 40, 41 and 36), except at ff_cold, where it ends one code higher. There the release comes at 2.35 V and vrf_aux is still rising through the search, so the trip point at ff_cold is close to the mirror's limit, though the error stays at 4.2 %.
+
+The late-reference case does not test much yet. Without iref the detector's sink is off, so vrf_ok rises at about 0.8 V of vrf_aux, and with the tie cell bias_ok is released at 1.7 us, before iref arrives at 3.5 us. The 64-cycle wait then ends near 8 us and the search finds the same codes as main. Once the generator's vcas_ok is joined, this case shows whether vcas settles before the wait ends, which is the failing case of R17.
+
+## Cost in CI
+
+A run with the 100 us ramp takes 333 to 406 s of CPU, about 2.5 times main, and the late-reference run 75 to 121 s. All eight runs would add about 1900 core-seconds to CI, which the architecture budgets at about 10,000. The late-reference rows therefore run at every corner, and the ramp rows only at ss_hot and ff_cold, with that reason in the configuration. ss_hot has the trip point nearest the lowest RF supply (0.11 V below 3.0 V) and ff_cold the lowest trip point against the mirror's headroom. The tt and ss_cold figures above stay here as the record of the runs left out of CI.
