@@ -23,9 +23,9 @@ Trip points from `make vrf-detect` (benches/vrf_detect.sp, vrf_aux ramped up and
 | ss_cold | 2.855 | 2.638 | 0.217 |
 | ff_cold | 2.351 | 2.160 | 0.191 |
 
-The rising point has to lie between the replica mirror's headroom limit and the lowest RF supply of 3.0 V. In trim searches made while designing (not kept), the code at tt held at 33 from 2.8 down to 2.5 V of vrf_aux and moved to 34 at 2.4 V and 39 at 2.2 V, and at ss_cold it moved from 35 to 36 at 2.5 V and the search failed at 2.4 V. The trip point follows the res_high_po corner, which is high at ss, where the limit is highest too. The margin to 3.0 V is smallest at ss_hot (0.11 V).
+The rising point has to lie between the replica mirror's headroom limit and the lowest RF supply of 3.0 V. In trim searches made while designing (not kept, ngspice's default mode, with the first cut's diode-connected bias devices), the code at tt held at 33 from 2.8 down to 2.5 V of vrf_aux and moved to 34 at 2.4 V and 39 at 2.2 V, and at ss_cold it moved from 35 to 36 at 2.5 V and the search failed at 2.4 V. The trip point follows the res_high_po corner, which is high at ss, where the limit is highest too. The margin to 3.0 V is smallest at ss_hot (0.11 V).
 
-Note that the detector compares against iref. With iref missing, vrf_ok rises as soon as vrf_aux passes about 0.8 V. The end checks then raise cal_err as before, and vcas_ok does not depend on iref.
+Note that the detector compares against iref. With iref missing, vrf_ok rises as soon as vrf_aux passes about 0.8 V, and the end checks then raise cal_err as before.
 
 ## cal_ctrl
 
