@@ -8,7 +8,7 @@ spurcal comparator power-up: bias_ref and comparator from zero supplies
 .include ../circuits/vcas_gen.spice
 .include ../circuits/comparator.spice
 
-xbias vdd vrf vss iref ivcas icmp idacp idacd bias_ref
+xbias vdd vrf vss iref ivcas icmp idacp idacd vrf_ok bias_ref
 xvcg ivcas vrf vdd vss vcas vcas_ok vcas_gen
 xcmp vdd vrf vss irep icmp cmp comparator
 

@@ -47,7 +47,7 @@ vld5 ld5 0 {vdd*(floor(code_drv/32)-2*floor(code_drv/64))}
 vlhalf lhalf 0 {vdd*half}
 vldone ldone 0 {vdd*done}
 
-xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 iref cmp
+xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 iref cmp bias_ok
 + lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone spurcal_core
 
 .control

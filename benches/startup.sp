@@ -1,6 +1,6 @@
 spurcal bias_ref start-up: settling of the self-biased reference after the vdd ramp
 
-xdut vdd vrf vss iref ivcas icmp idacp idacd bias_ref
+xdut vdd vrf vss iref ivcas icmp idacp idacd vrf_ok bias_ref
 xvcg ivcas vrf vdd vss vcas vcas_ok vcas_gen
 
 * supplies

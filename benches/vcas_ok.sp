@@ -23,7 +23,7 @@ riref iref 0 10meg
 * codes 32 and 40 held while calibrating
 vhigh high 0 {vdd}
 vlow low 0 0
-xdut rf_in rf_in rf_out vrf vrf vrf vdd 0 iref cmp
+xdut rf_in rf_in rf_out vrf vrf vrf vdd 0 iref cmp bias_ok
 + low low low low low high low low low high low high low low spurcal_core
 rin rf_in 0 25
 rout rf_out 0 50
