@@ -1,9 +1,10 @@
 * Stand-ins for the startup bench: the reference and vcas follow set waveforms.
 * vcas starts at vv0, holds it until tv0, moves to vv1 at tv1 and to vv2 at tv2, and stays there.
 
-.subckt bias_ref vdd vrf_aux vss iref ivcas icmp idacp idacd
+.subckt bias_ref vdd vrf_aux vss iref ivcas icmp idacp idacd vrf_ok
 vrs rs vss pwl(0 0 {ramp_us*1e-6} 0.1)
 rivcas ivcas vss 1meg
+rok vrf_ok vss 1meg
 .ends bias_ref
 
 .subckt vcas_gen ivcas vrf_aux vdd vss vcas vcas_ok
