@@ -65,10 +65,18 @@ meas tran rep_before find irep at=5.9u
 meas tran drv_final find idrv at=5.9u
 let rep_dev = abs(irep / rep_before - 1)
 let drv_dev = abs(idrv / drv_final - 1)
-meas tran rep_in_band when rep_dev=0.01 fall=last from=1u to=5.9u
-meas tran drv_in_band when drv_dev=0.01 fall=last from=1u to=5.9u
+* Both start from zero current, so the last fall through 1 % always exists; a
+* device already in band by the end of the 1 us ramp reads 0.
+meas tran rep_in_band when rep_dev=0.01 fall=last to=5.9u
+meas tran drv_in_band when drv_dev=0.01 fall=last to=5.9u
 let startup_rep_us = (rep_in_band - 1u) * 1e6
 let startup_drv_us = (drv_in_band - 1u) * 1e6
+if startup_rep_us < 0
+  let startup_rep_us = 0
+end
+if startup_drv_us < 0
+  let startup_drv_us = 0
+end
 
 * code step 32 to 40: the replica within 1 % of its new value
 meas tran rep_after find irep at=7.9u

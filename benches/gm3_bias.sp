@@ -70,8 +70,8 @@ foreach code 24 32 55
   let id_ps_n = @m.xdut.xps.xcsn.msky130_fd_pr__nfet_01v8[id]
   let id_drv_p = @m.xdut.xdrv.xcsp.msky130_fd_pr__nfet_01v8[id]
   let id_drv_n = @m.xdut.xdrv.xcsn.msky130_fd_pr__nfet_01v8[id]
-  let id_ps_bias = @m.xdut.xbdp.xbias.msky130_fd_pr__nfet_01v8[id]
-  let id_drv_bias = @m.xdut.xbdd.xbias.msky130_fd_pr__nfet_01v8[id]
+  let id_ps_bias = @m.xdut.xbdp.xcs.msky130_fd_pr__nfet_01v8[id]
+  let id_drv_bias = @m.xdut.xbdd.xcs.msky130_fd_pr__nfet_01v8[id]
   let vgs_ps = v(xdut.gp)
   let vds_ps = v(xdut.xps.sp)
   let vgs_drv = v(xdut.xdrv.gp)

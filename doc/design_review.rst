@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work, and again after the first RF path was simulated. Each finding below gives its failing case, severity, fix and the run that covers it, with the status of that run on the first cut of the whole circuit. All figures are from schematic runs on 2026-12-22, from the sign-off run ``signoff run signoff/spurcal.toml`` that .ci/run made in a clean clone unless another command is named. The repairs R13 to R22 belong to the corner work that follows this first cut, and their covering runs are not built yet.
+The architecture was reviewed before design work, and again after the first RF path was simulated. Each finding below gives its failing case, severity, fix and the run that covers it. The figures of R1 to R12 are from the CI run of the first cut of the whole circuit (``signoff run signoff/spurcal.toml`` in a clean clone, schematic). R11 onwards were found in the review of that first cut, and their figures come from the runs named in each row, on the schematic unless the row says extracted power stage. The README's results table has the figures of the latest CI run.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +72,58 @@ The architecture was reviewed before design work, and again after the first RF p
      - The command benches listed only power_stage in cell, so ngspice stopped on an unknown subcircuit.
      - Each command bench lists every leaf block it uses.
      - sparam and power give figures at every corner. Fixed.
-   * - R13 to R22
-     - high to critical
-     - Tank centring, cap corners, the compression current, bias temperature drift, vcas settling, the vrf_aux detector, and the IM3 and AM-PM budget of the cancellation.
-     - As planned in the architecture's revised sections.
-     - Not addressed in the first cut. The drain-peak, P1dB and PAE misses above are R14 and R15 in the whole circuit.
+   * - R13
+     - high
+     - The gain peaked at 2.55 GHz, so the two IM3 sidebands of a 50 MHz two-tone differed by 6 dB.
+     - Both tanks centred with the device capacitances; sparam prints the in-band tilt as the row tilt of our own.
+     - sparam on the extracted power stage at tt: peak 2.50 GHz, tilt +0.15 dB (doc/rf_design.md). Met at tt; the cap corners are R18.
+   * - R14
+     - high
+     - The stage compressed at a current that vcas did not set, so the drain peak followed vrf (5.63 V at tt and 3.6 V).
+     - vcas from a replica of one array side at its compression density, fed by a copy of iref (vcas_gen).
+     - power at every corner, with vrf 3.6 V for the drain peak (doc/vcas_gen.md). The drain peak is met at tt, ss_cold and ff_cold, but ss_hot peaks at 5.52 V and ff_cold compresses early (P1dB near 5 dBm), because the replica's vcas falls to 1.72 V there. Three attempts are recorded in doc/vcas_gen.md. Open, pending.
+   * - R15
+     - high
+     - The complementary balance moved with the corner at fixed bias currents.
+     - Both stages at their planned currents (R19 and calibration), then the movement found per stage and fixed in the circuit.
+     - ``make twotone`` records the transistor two-tone at each corner (doc/twotone.md), and doc/rf_design.md has the per-stage AM-AM and AM-PM. The driver still expands with the power stage at ss and compresses at ff_cold, so the balance is not yet held by the bias. Open; the IMD3 row is judged on the model, which is not built.
+   * - R16
+     - medium
+     - A late RF supply let the end checks pass and the search settle high with no cal_err.
+     - A vrf_aux detector in bias_ref, ANDed with vcas_ok into bias_ok, holds the SAR in its wait.
+     - The bias_ok bench with the RF supplies ramping over 100 us after reset release, rows late_rf_cycles, late_rf_iq and late_rf_cal_err at ss_hot and ff_cold (doc/bias_ok.md). Met.
+   * - R17
+     - high
+     - vcas needed 6.7 us to settle at ss_cold, so a late reference moved the code by 4 and Iq by 14 % with no cal_err.
+     - vcas driven from the replica node through 5 kohm, and vcas_ok from the drop across it.
+     - ``make vcas-ok``: vcas within 1 % 0.49 to 0.82 us after the reference, and vcas_ok low until vcas is within 2 %. The startup bench's row vcas_settle and the bias_ok bench's late-reference rows. Met.
+   * - R18
+     - high
+     - The MIM corners move the gain peak by about 5 %, and the tilt reached 0.5 dB per 10 MHz.
+     - The crossing runs decide between a 2-bit switched MIM trim per tank and a lower loaded Q.
+     - sparam at every corner: tilt -2.37 to +2.38 dB at the cap corners. Lower Q in one or both tanks (three attempts, doc/rf_design.md) only reaches plus or minus 1.4 dB and costs 2 to 3 dB of gain, so the switched trim is chosen. It needs the logic's register interface and is not built. The tilt row is pending.
+   * - R19
+     - high
+     - Diode bias devices at 0.75 V of Vds against the array's 0.98 V made a part calibrated at 27 C run 13 % high at -40 C.
+     - Each bias device is cascoded from vcas, with a native follower loop driving the CS gate.
+     - The iq_temp bench (row iq_temperature of our own): the worse of -40 and 85 C is within 1.19 to 7.33 % of the target with the 27 C codes held (doc/bias_dev.md). ``make bias-dev``: phase margin 83.5 to 113.2 degrees. Met.
+   * - R20
+     - medium
+     - With the detector holding the SAR, main's fixed tone time fell before cal_done and the case gave no figure.
+     - A deck of its own counts cycles from the bias_ok release and puts its tone after cal_done.
+     - benches/bias_ok.sp with benches/bias_ok_post.py, and its rows. Met.
+   * - R21
+     - critical
+     - The driver took no part in the cancellation; IMD3 at tt stayed at -29.4 and -27.0 dBc whatever the driver current.
+     - An IM3 budget sets the split of gain and the bias points, so the driver's third-order term counts at 6 dB back-off.
+     - doc/rf_design.md: with the damped interstage the worse sideband at tt is -31.25 dBc (schematic two-tone), but it moves only from -31.17 to -30.45 dBc as the driver code offset goes from 0 to 16. The gain is lower (20 dB at tt), and the gain of the driver's term is not yet set. Open.
+   * - R22
+     - critical
+     - AM-PM at the interstage set IMD3; the phase at the power-stage gates moved by about 9 degrees up to 3 dB below P1dB.
+     - A lower loaded Q and a compensated gate capacitance, and the phase printed as the row gate_phase of our own.
+     - The 1.2 kohm damping resistor across the gates brings the phase to about 4.5 degrees at tt (doc/rf_design.md). A pfet compensation biased from vdd gave no change and is not in the circuit. The gate_phase row is pending where it is missed.
    * - late RF supply
      - high
      - With reset released before the RF supply is up, the end checks can pass while the replica's mirror lacks headroom, and the search settles high.
-     - A detector holds the search until vrf_aux and vcas are in range (with R16 and R17).
-     - The RF benches' trim search, which now makes both end checks, at tt with every RF supply held at 1.8, 2.0, 2.2 and 2.5 V (``signoff sim signoff/spurcal.toml sparam --corner tt --at vrf=...``): the end checks fail at 1.8 and 2.0 V, but at 2.2 V both pass and the search ends at code 40 where 3.3 V gives 33, so the power stage would run about 20 % high with no cal_err. The case holds. Still open and listed as pending.
+     - The bias_ok hold of R16 and R17.
+     - The bias_ok bench's late-RF rows: the search ends at the codes that main finds with the supplies up (doc/bias_ok.md). Met.

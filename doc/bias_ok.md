@@ -8,7 +8,7 @@ The calibration must not start before the replica's mirror has headroom on vrf_a
 | vcas_ok | cascode-gate generator | vcas within about 2 % of its final value |
 | bias_ok | and2_1 in spurcal_core, to cal_ctrl | both |
 
-In this version vcas_ok is driven high by a sky130_fd_sc_hd__conb_1 tie cell next to the AND. The generator's own vcas_ok output takes its place when the two are joined, and until then nothing here waits for vcas.
+vcas_ok is the cascode-gate generator's own output (doc/vcas_gen.md).
 
 ## vrf_aux detector
 
@@ -57,7 +57,7 @@ benches/bias_ok.sp runs the whole IP with cal_ctrl in d_cosim. Its parameters ar
 
 The rows of the project's own configuration are late_rf_cycles, late_rf_iq and late_rf_cal_err (rf_ramp_us = 100, iref_delay_us = 0) and late_iref_cycles, late_iref_iq and late_iref_cal_err (rf_ramp_us = 1, iref_delay_us = 2), with at most 200 cycles, at most 10 % and exactly 0.
 
-Results from `signoff sim signoff/spurcal.toml bias_ok --corner C --samples 0 --at rf_ramp_us=R --at iref_delay_us=D` (schematic), with the CPU time of each run:
+Results from `signoff sim signoff/spurcal.toml bias_ok --corner C --samples 0 --at rf_ramp_us=R --at iref_delay_us=D` (schematic), with the CPU time of each run. These runs were made before vcas_ok was joined and before the interstage was damped, so the late-reference rows and the gain column are superseded by the README's CI figures:
 
 | case | corner | release (us) | ok_cycles | code_ps | iq_error_pct | cal_err | gain_db | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Results from `signoff sim signoff/spurcal.toml bias_ok --corner C --samples 0 --
 
 With the RF supplies ramping, the search now ends at the codes that main finds with the supplies up (39, 40, 41 and 36), except at ff_cold, where it ends one code higher. There the release comes at 2.35 V and vrf_aux is still rising through the search, so the trip point at ff_cold is close to the mirror's limit, though the error stays at 4.2 %.
 
-The late-reference case does not test much yet. Without iref the detector's sink is off, so vrf_ok rises at about 0.8 V of vrf_aux, and with the tie cell bias_ok is released at 1.7 us, before iref arrives at 3.5 us. The 64-cycle wait then ends near 8 us and the search finds the same codes as main. Once the generator's vcas_ok is joined, this case shows whether vcas settles before the wait ends, which is the failing case of R17.
+In the runs above, made with vcas_ok tied high, the late-reference case tested little: without iref the detector's sink is off, so vrf_ok rises at about 0.8 V of vrf_aux and bias_ok was released at 1.7 us, before iref arrived at 3.5 us. With vcas_ok joined, bias_ok also waits for vcas to settle on the reference, which is the failing case of R17.
 
 ## Cost in CI
 

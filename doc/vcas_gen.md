@@ -64,3 +64,18 @@ The replica moves more with the corner than the power stage needs. At ss_hot wit
 vcas still follows vrf_aux by about 2.5% from 3.0 to 3.6 V (1.911 to 1.946 V at tt, 2.175 to 2.230 V at ss_hot), through the output conductance of the L = 1 um pfet mirror. L = 4 um takes this to under 0.7% at both corners.
 
 At ff_cold the gain droops from small signal on, so P1dB is reached at 4.8 dBm, far below the compression that vcas sets (saturated output near 13.4 dBm). A probe at fixed codes shows the droop in the driver: with 0.2 V of differential input the gain from the input to the power-stage gates falls by 1.3 dB while the power stage expands by 1 dB, and the same happens with vcas at 2.25 V. The driver shares vcas, and a lower vcas also lowers its CS drain, which made P1dB fall from 6.3 dBm at a fixed 1.95 V to 4.8 dBm here.
+
+## Attempts on the ff_cold compression
+
+With the damped interstage (doc/rf_design.md) and the cascoded bias devices, the power bench at ff_cold gives P1dB 5.04 dBm and PAE 4.9 % on the extracted power stage (`signoff sim signoff/spurcal.toml power --corner ff_cold`). A schematic sweep at the same corner (`python3 tools/rf_design.py sweep --corner ff_cold --step 3`, ngspice's default mode) shows both stages compressing at -9 dBm of input, the power stage by 0.82 dB and the driver by 0.77 dB, where the same sweep with the first cut's vcas of 2.25 V had the power stage still expanding. So vcas at ff_cold is too low for both stages, which share it.
+
+The replica's spread over the corners has the wrong shape rather than the wrong size. Three changes to the replica, each run with `make vcas-switch` on a copy of the circuits (default mode), vcas at tt, ss_hot, ss_cold and ff_cold:
+
+| replica | vcas (V) | spread ss_hot to ff_cold (V) |
+|---|---|---|
+| as built, 3 cascode and 3 CS fingers | 1.929, 2.174, 1.971, 1.720 | 0.45 |
+| 3 cascode and 12 CS fingers | spread tt to ss_hot 0.255 V | |
+| 6 cascode and 6 CS fingers (50 uA/um) | 1.496, 1.659, 1.559, 1.359 | 0.30 |
+| 3 cascode and 9 CS fingers | 1.841, 2.039, 1.874, 1.659 | 0.38 |
+
+Every variant keeps ff_cold about 0.2 V below tt, and none raises it, because the cascode copy's Vgs at the compression density falls with both threshold and temperature. The fixed-vcas runs above ask for about 2.0 to 2.1 V at every corner. The next step is a reference with that shape, for example a replica near the density where Vgs does not move with temperature, or a sum of the replica and a reference that rises at the fast corner. Until then P1dB and PAE at ff_cold and the drain peak at ss_hot stay pending with their figures.

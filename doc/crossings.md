@@ -1,0 +1,38 @@
+# Crossing runs
+
+The locked corners pair the slow devices with heat or cold at the low supplies and the fast devices with cold at the high supplies. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at them before the corners were closed. The crossing corners are in tools/crossings.toml.
+
+| crossing | process | vdd (V) | vrf (V) | temp (C) | res, cap |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | 1.98 | 3.6 | -40 | high, high |
+| ff_hot_low | ff | 1.62 | 3.0 | 85 | low, low |
+| ff_cap_high | ff | 1.98 | 3.6 | -40 | high, high |
+| ss_cap_low | ss | 1.62 | 3.0 | 85 | low, low |
+
+`make crossings` runs the design decks at these four corners in sign-off's ngspice settings, all on the schematic. The sign-off benches were run at the first two with `signoff sim` and `--at`, which changes vdd, vrf and temperature of a locked corner but not its res and cap corner; the power stage there is the extracted one.
+
+## Results
+
+| block | bench | ss_cold_high | ff_hot_low | ff_cap_high | ss_cap_low |
+|---|---|---|---|---|---|
+| comparator | comparator_check, half-LSB decisions | correct | correct | correct | correct |
+| comparator | comparator_powerup | low at idle, high with the replica | same | same | same |
+| vcas_gen | vcas_ok, settling after a late reference | 0.70 us, vcas_ok at 0.77 % | 0.58 us, 1.81 % | 0.69 us, 0.57 % | 0.60 us, 1.97 % |
+| vcas_gen, power_stage | vcas_switch, vcas with cal_done high and low | 1.988 V, no shift | 1.852 V | 1.724 V | 2.168 V |
+| bias_dev | bias_dev_loop, phase margin of the power stage's loop | 82.6 deg | 88.9 deg | 82.4 deg | 94.9 deg |
+| bias_dev | bias_dev_startup, replica and driver settling | 0 and 0.26 us | 0.005 and 0.06 us | 0 and 0.28 us | 0 and 0.09 us |
+| bias_ref | vrf_detect, rising trip point | 2.63 V | 2.54 V | 2.87 V | 2.36 V |
+| driver, passives, power_stage | rf_design ac, transducer gain at 2.5 GHz and tilt | 23.7 dB, -1.95 dB | 15.0 dB, +2.74 dB | 22.8 dB, -1.94 dB | 17.3 dB, +2.67 dB |
+| bias_ref, vcas_gen | startup, reference and vcas settling (signoff sim) | 0 and 0.32 us | 0 and 0.33 us | not run | not run |
+| power_stage | ps_bias, extracted (signoff sim) | 2.29 % | 4.72 % | not run | not run |
+| whole circuit | main (signoff sim), cycles, Iq error, gain | 97, 0.71 %, 22.53 dB | 97, 4.02 %, 15.63 dB | not run | not run |
+
+The commands were `make crossings` for the design decks, and for the sign-off benches `signoff sim signoff/spurcal.toml startup --corner ss_cold --at vdd=1.98`, `... startup --corner ff_cold --at temp=85 --at vdd=1.62`, `signoff sim signoff/power_stage.toml ps_bias` with the same settings and vrf 3.6 and 3.0 V, and `signoff sim signoff/spurcal.toml main --samples 0` with `--at vdd=1.98 --at vrf=3.6` at ss_cold and `--at temp=85 --at vdd=1.62 --at vrf=3.0` at ff_cold.
+
+## What the crossings found
+
+Every block keeps working at the crossings. Two cases are worth a note.
+
+The bias-device start-up deck failed at three of the four crossings on its first run, because the replica was already within 1 % of its final current when the supply ramp ended and the measure found no crossing after the ramp. The deck now takes the last fall through the band over the whole run and reads 0 when the device is in band by the end of the ramp. This was a fault of the deck, not of the circuit.
+
+Fast devices that are hot at the low supply, and slow devices with the cap low, give the least gain: 15.0 and 17.3 dB at 2.5 GHz on the schematic, and 15.63 dB in main at ff_hot_low on the extracted power stage. The cap-low corner detunes both tanks upwards (peak near 2.67 GHz), which the switched MIM trim of doc/rf_design.md would take out. The margin to the specification's 14 dB is thin, so main at ff_hot_low is kept as a case to repeat after every change to the tanks. Both cases stay within the rows, so no new row was added.
