@@ -9,12 +9,18 @@ spurcal is a self-calibrating 2.5 GHz differential PA driver for SKY130. A drive
  rf_inn --+--->|   driver    |===>| interstage  |==>| power_stage|===> output balun ===> rf_out (50 ohm)
                | CS + casc.  |    | transformer |   | CS + casc. |
                +------+------+    +------+------+   | + replica  |
-                      ^ idac6 (driver)   ^ vg_ps     +-----+------+
-   iref ---> bias_ref ---> idac6 (power stage) -----------+ | i_rep
-                                                            v
-   clk, rst_n ---> cal_ctrl (SystemVerilog SAR) <------- comparator <--- iref copy
+                      ^ gate bias        ^ gate bias +-----+------+
+                      |                  |                 | i_rep
+        idac6 -> bias_dev (driver)  idac6 -> bias_dev      v
+          ^                           ^               comparator <--- iref copy
+   iref --+-- bias_ref ---------------+                    |
+                 |  vrf_ok     vcas_gen -> vcas (all cascodes)
+                 |               | vcas_ok                 |
+                 +---> AND <-----+                         |
+                        | bias_ok                          |
+   clk, rst_n ---> cal_ctrl (SystemVerilog SAR) <----------+
                         |
-                        +--> cal_done, cal_err
+                        +--> codes, cal_done, cal_err
 ```
 
 ## Results
@@ -56,12 +62,12 @@ Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bri
 
 | step | cycles (10 MHz) | what happens |
 |---|---|---|
-| wait | 64 | the reference settles after reset release |
+| wait | 64 | counted from the release of bias_ok (vrf_aux up and vcas settled), so the reference and vcas are in range |
 | end checks | 8 | the comparator must read low at code 1 and high at code 63, or cal_err rises and the sequence restarts |
 | search | 24 | one bit a step from the MSB, 4 cycles a step through a two-flop synchroniser |
 | finish | 2 | half-unit cell on, driver code = power-stage code + 8, cal_done rises |
 
-When cal_done rises, the replica's cascode gate is switched from vcas to vss, so the replica draws no current during operation. The codes hold until the next reset.
+When cal_done rises, the replica's cascode gate is switched from vcas to vss, so the replica draws no current during operation. The codes hold until the next reset. If bias_ok falls before cal_done, the search returns to its wait and starts again once bias_ok is back (doc/bias_ok.md).
 
 ## Repository
 
@@ -71,7 +77,8 @@ When cal_done rises, the replica's cascode gate is switched from vcas to vss, so
 | rtl/ | cal_ctrl.sv, the calibration SAR |
 | benches/ | ngspice decks, the RF command benches and the design benches |
 | meas/ | measurement code used by the benches |
-| tools/ | runners of the design benches at the locked corners |
+| tools/ | runners of the design benches at the locked and crossing corners |
+| layout/ | the klayout.db script that draws the power stage with its replica, and its picture |
 | tests/ | tests of the measurement code and the logic, their cases, and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design records and failure notes |

@@ -1,6 +1,6 @@
 # RF path: tuning, damping and the IM3 budget
 
-The RF path is a cascoded driver, an interstage transformer (4 nH to 4 nH, Q 10, k 0.7) tuned by kit MIMs on both windings, a cascoded power stage and an output balun. This note records how the interstage was set, what it does to the AM-AM and AM-PM of each stage, and what the transistor two-tone gives. Every figure here is a schematic figure unless it says extracted power stage, and each names the run that made it.
+The RF path is a cascoded driver, an interstage transformer (4 nH to 4 nH, Q 10, k 0.7) tuned by kit MIMs on both windings, a cascoded power stage and an output balun. This note records how the interstage was set, what it does to the AM-AM and AM-PM of each stage, and what the transistor two-tone gives. Every figure here is a schematic figure unless it says extracted power stage, and each names the run that made it. The tools/rf_design.py runs named below were made in ngspice's default mode with the first cut's diode bias devices, while sign-off runs ngspice in its HSPICE-compatible mode, which gives other device currents, so they compare variants with each other and not with sign-off figures. `make twotone` runs in sign-off's settings on the circuit as it now stands.
 
 ## Interstage damping
 
@@ -84,4 +84,6 @@ Worse sideband at 6 dB back-off, 1.2 kohm damping, interstage MIMs 1 to 2 % wide
 | ss_cold | 21.43 | 15.33 | -31.51 / -34.93 |
 | ff_cold | 24.75 | 14.89 | -32.19 / -30.32 |
 
-The first cut gave -24.9 to -26.3 dBc on the worse sideband. The sidebands now split by up to 3.5 dB, following the tilt of the cap corners. The stage tables of these runs show why the balance moves with the corner: at ss_hot and ss_cold the driver expands slightly (up to +0.15 dB) along with the power stage, so nothing cancels there, while at ff_cold the driver compresses by 0.9 dB at -9 dBm of input. The driver's bias follows code plus offset, in absolute current, while its distance from its own zero crossing moves with the corner. `make twotone` repeats these runs on the committed circuit and writes doc/twotone.md. The IMD3 row of the specification is judged on the model.
+The first cut gave -24.9 to -26.3 dBc on the worse sideband. The sidebands now split by up to 3.5 dB, following the tilt of the cap corners. The stage tables of these runs show why the balance moves with the corner: at ss_hot and ss_cold the driver expands slightly (up to +0.15 dB) along with the power stage, so nothing cancels there, while at ff_cold the driver compresses by 0.9 dB at -9 dBm of input. The driver's bias follows code plus offset, in absolute current, while its distance from its own zero crossing moves with the corner.
+
+`make twotone` repeats these runs on the circuit as it now stands (cascoded bias devices, replica-made vcas, extracted wiring not included) in sign-off's ngspice settings, and writes doc/twotone.md. Its worse sideband is -33.51 dBc at tt, -31.95 at ss_hot and -33.04 at ss_cold; ff_cold is taken at its early P1dB of 4.95 dBm and does not count. The IMD3 row of the specification is judged on the model.
