@@ -5,15 +5,19 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import meas  # noqa: E402
+import ratios  # noqa: E402
 
 CLOCK_PERIOD = 100e-9
+# middle of the deck's first rising clock edge (vclk in benches/bias_ok.sp)
+CLOCK_START = 0.5e-6 + 150e-12
 TONE = 2.5e9
 TONE_TIMER_V = 0.5
 IQ_DELAY = 0.3e-6
-N_RATIO = 4
-M_RATIO = 30
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 
@@ -24,15 +28,19 @@ COSIM_TROUBLE = re.compile(r"(cosim|co-simulator|vvp|ivlng).*(error|fail|cannot|
                            re.IGNORECASE)
 
 
-def last_rise(t, v, level, before):
-    """Time of the last rising crossing of level before the given time."""
-    rises = [index for index in range(1, len(t))
-             if t[index] <= before and v[index - 1] <= level < v[index]]
-    if not rises:
-        raise meas.MeasError(f"no rise through {level:g} before {before:g} s")
-    index = rises[-1]
-    fraction = (level - v[index - 1]) / (v[index] - v[index - 1])
-    return t[index - 1] + fraction * (t[index] - t[index - 1])
+def seen_release(t, v, level, reset, done):
+    """The bias_ok release that the logic saw last before cal_done.
+
+    The logic samples bias_ok on rising clock edges, so a dip that no edge
+    catches is not a release. The release is the first rise after the last
+    edge that found bias_ok low, or reset release if no edge after it did.
+    """
+    edges = CLOCK_START + CLOCK_PERIOD * np.arange(int((done - CLOCK_START) / CLOCK_PERIOD) + 1)
+    edges = edges[(edges > reset) & (edges < done)]
+    low = edges[np.interp(edges, t, v) < level]
+    if low.size == 0:
+        return reset
+    return meas.crossing(t, v, level, after=low[-1])
 
 
 def figures(record, vdd):
@@ -42,10 +50,10 @@ def figures(record, vdd):
         return record[name].real
 
     # calibration cycles, counted from the later of reset release and the
-    # last bias_ok release before cal_done
+    # last bias_ok release before cal_done that a clock edge saw
     reset = meas.crossing(t, trace("v(rst_n)"), vdd / 2)
     done = meas.crossing(t, trace("v(cal_done)"), vdd / 2, after=reset)
-    release = max(reset, last_rise(t, trace("v(xdut.bias_ok)"), vdd / 2, done))
+    release = seen_release(t, trace("v(xdut.bias_ok)"), vdd / 2, reset, done)
     cal_err = int(max(trace("v(cal_err)")[t > reset]) > vdd / 2)
 
     # quiescent current between the half cell settling and the tone
@@ -70,7 +78,7 @@ def figures(record, vdd):
         "ok_cycles": (done - release) / CLOCK_PERIOD,
         "release_us": release * 1e6,
         "code_ps": code_ps,
-        "iq_error_pct": meas.iq_error_pct(iq_ps, N_RATIO, M_RATIO, iref),
+        "iq_error_pct": meas.iq_error_pct(iq_ps, ratios.n_ratio(), ratios.m_ratio(), iref),
         "iq_ps_ma": iq_ps * 1e3,
         "cal_err": cal_err,
         "gain_db": meas.transducer_gain_db(vin, SOURCE_OHM, vout, LOAD_OHM),

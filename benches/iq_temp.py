@@ -12,10 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402
+import ratios  # noqa: E402
 from rf_bench import OFFSET, SEARCH, levels  # noqa: E402
 
-N_RATIO = 4
-M_RATIO = 30
 IREF = 50e-6
 TRIM_TEMP = 27
 TEMPS = (-40, 85)
@@ -79,7 +78,7 @@ def temp_label(temp):
 
 def drift_figures(values):
     """Figures from the printed values: each current against N x M x iref, and the worst drift."""
-    target = N_RATIO * M_RATIO * IREF
+    target = ratios.n_ratio() * ratios.m_ratio() * IREF
     code = values["trim_code_ps"]
     if code != int(code) or not 1 <= code <= 63 - OFFSET:
         raise meas.MeasError(f"trim search ended at code {code}, outside 1 to {63 - OFFSET}")
@@ -90,8 +89,8 @@ def drift_figures(values):
         if current <= 0:
             raise meas.MeasError(f"power-stage current at {label} is {current:g} A, not drawn from vrf_ps")
         figures[f"iq_{label}_ma"] = current * 1e3
-    figures["iq_trim_error_pct"] = meas.iq_error_pct(currents["trim"], N_RATIO, M_RATIO, IREF)
-    figures["iq_drift_pct"] = max(meas.iq_error_pct(currents[temp_label(temp)], N_RATIO, M_RATIO, IREF)
+    figures["iq_trim_error_pct"] = meas.iq_error_pct(currents["trim"], ratios.n_ratio(), ratios.m_ratio(), IREF)
+    figures["iq_drift_pct"] = max(meas.iq_error_pct(currents[temp_label(temp)], ratios.n_ratio(), ratios.m_ratio(), IREF)
                                   for temp in TEMPS)
     if abs(figures["iq_trim_ma"] * 1e-3 - target) > 0.5 * target:
         raise meas.MeasError(f"{figures['iq_trim_ma']:.3f} mA at {TRIM_TEMP} C is far from the "

@@ -50,6 +50,20 @@ def record(ok_edges, done_at, err_at=None, iq_ps=6.3e-3, code=37, out_peak=0.1):
     return data
 
 
+def test_glitch_between_clock_edges_is_not_a_release():
+    # low from 15.02 to 15.05 us, between the edges at 15.0 and 15.1 us
+    result = bias_ok_post.figures(record([10e-6, 15.02e-6, 15.05e-6], 19.8e-6), VDD)
+    assert result["release_us"] == pytest.approx(10.0, abs=1e-3)
+    assert result["ok_cycles"] == pytest.approx(98.0)
+
+
+def test_dip_over_a_clock_edge_is_a_release():
+    # low from 15.05 to 15.12 us, over the edge at 15.1 us
+    result = bias_ok_post.figures(record([10e-6, 15.05e-6, 15.12e-6], 24.92e-6), VDD)
+    assert result["release_us"] == pytest.approx(15.12, abs=1e-3)
+    assert result["ok_cycles"] == pytest.approx(98.0)
+
+
 def test_counts_from_a_late_bias_ok():
     result = bias_ok_post.figures(record([85e-6], 85e-6 + 98.3e-6 * 0.1), VDD)
     assert result["ok_cycles"] == pytest.approx(98.3)

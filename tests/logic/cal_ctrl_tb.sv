@@ -4,7 +4,6 @@
 
 module cal_ctrl_tb;
 
-    localparam int OFFSET = 8;
     localparam int DONE_CYCLE = 98;
     localparam int WAIT_CYCLES = 64;
     localparam int TRACE_CYCLES = 400;
@@ -23,7 +22,7 @@ module cal_ctrl_tb;
     logic       cal_done;
     logic       cal_err;
 
-    cal_ctrl #(.OFFSET(OFFSET)) dut (
+    cal_ctrl dut (
         .clk(clk),
         .rst_n(rst_n),
         .cmp(cmp),
@@ -154,13 +153,13 @@ module cal_ctrl_tb;
               $sformatf("%s: cal_done at cycle %0d, expected %0d", name, done_at, DONE_CYCLE));
         check(trace_ps[DONE_CYCLE] == code,
               $sformatf("%s: code_ps %0d", name, trace_ps[DONE_CYCLE]));
-        check(trace_drv[DONE_CYCLE] == code + OFFSET,
-              $sformatf("%s: code_drv %0d, expected %0d", name, trace_drv[DONE_CYCLE], code + OFFSET));
+        check(trace_drv[DONE_CYCLE] == code + dut.OFFSET,
+              $sformatf("%s: code_drv %0d, expected %0d", name, trace_drv[DONE_CYCLE], code + dut.OFFSET));
         check(trace_half[DONE_CYCLE] === 1'b1, $sformatf("%s: half_en low after cal_done", name));
         check(first_high_err(TRACE_CYCLES) == 0, $sformatf("%s: cal_err raised", name));
         check(driver_idle(1, DONE_CYCLE - 1),
               $sformatf("%s: code_drv or half_en moved before cal_done", name));
-        check(trace_ps[TRACE_CYCLES] == code && trace_drv[TRACE_CYCLES] == code + OFFSET
+        check(trace_ps[TRACE_CYCLES] == code && trace_drv[TRACE_CYCLES] == code + dut.OFFSET
               && trace_done[TRACE_CYCLES] === 1'b1 && trace_half[TRACE_CYCLES] === 1'b1,
               $sformatf("%s: codes did not hold after cal_done", name));
         check(unknown_cycles == 0, $sformatf("%s: X or Z on outputs in %0d cycles", name, unknown_cycles));
@@ -236,7 +235,7 @@ module cal_ctrl_tb;
         done_at = first_high_done(ok_cycle + DONE_CYCLE + 10);
         check(done_at == ok_cycle + DONE_CYCLE,
               $sformatf("%s: cal_done at cycle %0d, expected %0d", name, done_at, ok_cycle + DONE_CYCLE));
-        check(trace_ps[done_at] == code && trace_drv[done_at] == code + OFFSET,
+        check(trace_ps[done_at] == code && trace_drv[done_at] == code + dut.OFFSET,
               $sformatf("%s: codes %0d/%0d", name, trace_ps[done_at], trace_drv[done_at]));
         check(unknown_cycles == 0, $sformatf("%s: X or Z on outputs in %0d cycles", name, unknown_cycles));
     endtask
@@ -330,7 +329,7 @@ module cal_ctrl_tb;
               $sformatf("recovery: cal_err at %0d, cal_done at %0d", err_at, done_at));
         check(trace_err[done_at - 1] === 1'b1 && trace_err[done_at] === 1'b0,
               "recovery: cal_err not cleared exactly at cal_done");
-        check(trace_ps[done_at] == 30 && trace_drv[done_at] == 30 + OFFSET,
+        check(trace_ps[done_at] == 30 && trace_drv[done_at] == 30 + dut.OFFSET,
               $sformatf("recovery: codes %0d/%0d", trace_ps[done_at], trace_drv[done_at]));
 
         // Reset in the middle of the search
@@ -363,7 +362,7 @@ module cal_ctrl_tb;
         target = 10.5;
         record(DONE_CYCLE + 6, TRACE_CYCLES);
         check(trace_done[TRACE_CYCLES] === 1'b1 && trace_ps[TRACE_CYCLES] == 35
-              && trace_drv[TRACE_CYCLES] == 35 + OFFSET && trace_half[TRACE_CYCLES] === 1'b1
+              && trace_drv[TRACE_CYCLES] == 35 + dut.OFFSET && trace_half[TRACE_CYCLES] === 1'b1
               && first_high_err(TRACE_CYCLES) == 0,
               "bias_ok low after cal_done: codes or flags moved");
         bias_ok = 1'b1;

@@ -9,7 +9,11 @@ import subprocess
 import sys
 
 SUPPLIES = (1.62, 1.8, 1.98)
-OFFSET = 8
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
+import ratios  # noqa: E402
+
+OFFSET = ratios.offset()
 DONE_CYCLE = 98
 CLK_TO_Q = (0.25e-9, 0.45e-9)
 RISE_10_90 = (50e-12, 120e-12)

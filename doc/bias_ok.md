@@ -43,7 +43,7 @@ The Icarus testbench (tests/logic/cal_ctrl_tb.sv, `make test`) checks bias_ok re
 
 ## bias_ok bench
 
-benches/bias_ok.sp runs the whole IP with cal_ctrl in d_cosim. Its parameters are rf_ramp_us, the ramp of all three RF supplies from reset release at 1.5 us, and iref_delay_us, the time after reset release at which iref reaches 50 uA after a 1 us ramp. A timer starts at cal_done, the 2.5 GHz tone (5 mV per side) begins 0.5 us after it and the run stops 30 ns later, so the tone follows cal_done wherever it falls. benches/bias_ok_post.py counts cycles from the later of reset release and the last rise of bias_ok before cal_done, takes Iq between 0.3 us after cal_done and the tone, and fails on a log that shows the logic model did not load.
+benches/bias_ok.sp runs the whole IP with cal_ctrl in d_cosim. Its parameters are rf_ramp_us, the ramp of all three RF supplies from reset release at 1.5 us, and iref_delay_us, the time after reset release at which iref reaches 50 uA after a 1 us ramp. A timer starts at cal_done, the 2.5 GHz tone (5 mV per side) begins 0.5 us after it and the run stops 30 ns later, so the tone follows cal_done wherever it falls. benches/bias_ok_post.py counts cycles from the last release of bias_ok that a rising clock edge saw (the first rise after the last edge that found it low, or reset release), since a dip between two edges never reaches the logic, takes Iq between 0.3 us after cal_done and the tone, and fails on a log that shows the logic model did not load.
 
 | figure | meaning |
 |---|---|
@@ -77,3 +77,7 @@ In the runs above, made with vcas_ok tied high, the late-reference case tested l
 ## Cost in CI
 
 A run with the 100 us ramp takes 333 to 406 s of CPU, about 2.5 times main, and the late-reference run 75 to 121 s. All eight runs would add about 1900 core-seconds to CI, which the architecture budgets at about 10,000. The late-reference rows therefore run at every corner, and the ramp rows only at ss_hot and ff_cold, with that reason in the configuration. ss_hot has the trip point nearest the lowest RF supply (0.11 V below 3.0 V) and ff_cold the lowest trip point against the mirror's headroom. The tt and ss_cold figures above stay here as the record of the runs left out of CI.
+
+## A dip between clock edges
+
+In the CI run of commit 1e4ebe1 the RF-ramp case at ff_cold read 29.0 cycles. bias_ok dipped twice while vrf_aux was still rising: for 98 ns at 73.37 us, which a clock edge caught and which restarted the search, and for 29 ns at 80.27 us, between two edges, which the logic never saw. The post script then counted from the second rise. It now counts from the last release that an edge saw, which gives 97.3 cycles on the same record, with the Iq error (3.22 %) unchanged. The dips come from vcas_ok while vcas follows the rising vrf_aux, and they are harmless, since a dip seen by the logic restarts the search in full.
