@@ -25,7 +25,7 @@ spurcal is a self-calibrating 2.5 GHz differential PA driver for SKY130. A drive
 
 ## Results
 
-Every figure below comes from the CI run of commit 1e4ebe1 on a clean clone (`signoff run` on each configuration, 1588 s of wall time on 8 cores for the whole of CI). The power stage is the extracted layout (capacitance) in every row; the other blocks are transistor schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Rows that are not met stand in signoff/pending with their figures and reasons.
+Every figure below comes from the CI run of commit 6d72e16 on a clean clone (`signoff run` on each configuration, 1724 s of wall time on 8 cores for the whole of CI). The power stage is the extracted layout (capacitance) in every row; the other blocks are transistor schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Rows that are not met stand in signoff/pending with their figures and reasons.
 
 | row | limit | typical (tt) | worst corner | status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Rows of our own configuration:
 | RF supply ramping over 100 us: cycles, Iq error, cal_err | 200, 10 %, 0 | | 97.3 cycles, 3.22 % (ff_cold), 0 | met (ss_hot, ff_cold) |
 | reference 2 us late: cycles, Iq error, cal_err | 200, 10 %, 0 | 97.9, 2.13 % | 4.92 % (ff_cold), 0 | met |
 
-Codes found by main were 39 (tt), 40 (ss_hot), 43 (ss_cold) and 36 (ff_cold). At ff_cold both stages compress early because the replica-made cascode gate is 1.72 V there (doc/vcas_gen.md), and the cap corners tilt the band by about 2.4 dB, which the switched MIM trim chosen in doc/rf_design.md would take out. The ff_cold cycle count of the RF-ramp case was read as 29.0 in that CI run, from a bias_ok glitch shorter than a clock period that the logic did not see; the bench now counts from the last release that a clock edge saw, which gives 97.3 cycles on the same record.
+Codes found by main were 39 (tt), 40 (ss_hot), 43 (ss_cold) and 36 (ff_cold). At ff_cold both stages compress early because the replica-made cascode gate is 1.72 V there (doc/vcas_gen.md), and the cap corners tilt the band by about 2.4 dB, which the switched MIM trim chosen in doc/rf_design.md would take out. An earlier CI run (commit 1e4ebe1) read the ff_cold cycle count of the RF-ramp case as 29.0, from a bias_ok dip shorter than a clock period that the logic did not see; the bench now counts from the last release that a clock edge saw, and gives 97.3 cycles there (doc/bias_ok.md).
 
 Design runs outside sign-off are recorded in doc/: the RF tuning, the damping and the IM3 budget (doc/rf_design.md), the transistor two-tone at each corner (doc/twotone.md, `make twotone`), the cascode-gate generator (doc/vcas_gen.md, `make vcas-ok`, `make vcas-switch`), the bias devices and the bias_ok hold (doc/bias_dev.md, doc/bias_ok.md, `make bias-dev`, `make vrf-detect`), the layout (doc/power_stage_layout.md, `make layout`), the crossing runs (doc/crossings.md, `make crossings`), the gm3 sweep (doc/gm3_bias.md, `make gm3`) and the comparator checks (doc/comparator_check.md, `make comparator-check`, `make comparator-powerup`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
 
