@@ -13,35 +13,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import meas  # noqa: E402
 import ratios  # noqa: E402
-from rf_bench import OFFSET, SEARCH, levels  # noqa: E402
+import rf_bench  # noqa: E402
+from rf_bench import IREF, OFFSET, SEARCH, levels  # noqa: E402
 
-IREF = 50e-6
 TRIM_TEMP = 27
 TEMPS = (-40, 85)
 
-CIRCUIT = """\
-spurcal iq_temp bench
-.include {header}
-.include {netlist}
-.include {root}/circuits/spurcal.spice
+CIRCUIT = "spurcal iq_temp bench\n" + rf_bench.CIRCUIT + """\
 .temp {trim_temp}
-.param code_ps=32 code_drv=0 half=0 done=0
-
-* supplies and reference
-vvdd vdd 0 {{vdd}}
-vvdrv vrf_drv 0 {{vrf}}
-vvps vrf_ps 0 {{vrf}}
-vvaux vrf_aux 0 {{vrf}}
-iiref 0 iref {iref}
-riref iref 0 10meg
-
-* codes held as logic levels
-{levels}
-vlhalf lhalf 0 {{vdd*half}}
-vldone ldone 0 {{vdd*done}}
-
-xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 iref cmp bias_ok
-+ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone spurcal_core
 rsp rf_inp 0 25
 rsn rf_inn 0 25
 rload rf_out 0 50

@@ -18,6 +18,7 @@ import ratios  # noqa: E402
 
 OFFSET = ratios.offset()
 TONE = 2.5e9
+IREF = 50e-6
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 SWEEP_DBM = np.arange(-30.0, -2.0, 1.5)
@@ -42,7 +43,7 @@ vvdd vdd 0 {{vdd}}
 vvdrv vrf_drv 0 {{vrf}}
 vvps vrf_ps 0 {{vrf}}
 vvaux vrf_aux 0 {{vrf}}
-iiref 0 iref 50u
+iiref 0 iref {iref}
 riref iref 0 10meg
 
 * codes held as logic levels
@@ -102,7 +103,7 @@ def deck(sources, analysis, title=None, root=ROOT):
     return "\n".join([
         f"spurcal {title or sys.argv[1]} bench",
         CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=root, levels=levels()),
+                       root=root, levels=levels(), iref=IREF),
         sources,
         ".control",
         "set num_threads=1",
