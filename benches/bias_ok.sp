@@ -39,7 +39,14 @@ rsp srcp rf_inp 25
 rsn srcn rf_inn 25
 rload rf_out 0 50
 
-xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 clk rst_n iref cal_done cal_err spurcal
+* register port idle
+vsel sels 0 0
+rsel sels reg_sel 100
+vdin dins 0 0
+rdin dins reg_din 100
+
+xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 clk rst_n iref cal_done cal_err
++ reg_sel reg_din reg_dout spurcal
 
 .tran 1n {(rf_ramp_us + iref_delay_us + 25)*1e-6} 0 5n
 

@@ -12,6 +12,7 @@ spurcal gm3 bias points: CS drain currents of both stages at held codes
 .include ../circuits/power_stage.spice
 .include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
+.include ../circuits/tank_trim.spice
 .include ../circuits/spurcal.spice
 .param code_ps=32 code_drv=40 half=1 done=1
 
@@ -48,11 +49,12 @@ vlhalf lhalf 0 {vdd*half}
 vldone ldone 0 {vdd*done}
 
 xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 iref cmp bias_ok
-+ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone spurcal_core
++ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone 0 vdd spurcal_core
 
 .control
 set num_threads=1
 let offset = 0
+let drv = 0
 op
 let offset = v(offset)
 let w_ps = @m.xdut.xps.xcsp.msky130_fd_pr__nfet_01v8[w]

@@ -71,9 +71,11 @@ def drift_figures(values):
     figures["iq_trim_error_pct"] = meas.iq_error_pct(currents["trim"], ratios.n_ratio(), ratios.m_ratio(), IREF)
     figures["iq_drift_pct"] = max(meas.iq_error_pct(currents[temp_label(temp)], ratios.n_ratio(), ratios.m_ratio(), IREF)
                                   for temp in TEMPS)
+    # A search that missed the target is a failed calibration, which the
+    # row must see as a figure, so it is reported and not raised.
     if abs(figures["iq_trim_ma"] * 1e-3 - target) > 0.5 * target:
-        raise meas.MeasError(f"{figures['iq_trim_ma']:.3f} mA at {TRIM_TEMP} C is far from the "
-                             f"{target * 1e3:g} mA target, so the search did not calibrate")
+        print(f"iq_temp: {figures['iq_trim_ma']:.3f} mA at {TRIM_TEMP} C is far from the "
+              f"{target * 1e3:g} mA target, so the search did not calibrate", file=sys.stderr)
     return figures
 
 

@@ -27,7 +27,14 @@ rsp srcp rf_inp 25
 rsn srcn rf_inn 25
 rload rf_out 0 50
 
-xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 clk rst_n iref cal_done cal_err spurcal
+* register port idle
+vsel sels 0 0
+rsel sels reg_sel 100
+vdin dins 0 0
+rdin dins reg_din 100
+
+xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 clk rst_n iref cal_done cal_err
++ reg_sel reg_din reg_dout spurcal
 
 * time-step guide for the measured window
 * ngspice takes a breakpoint at every PWL corner, which holds the step near
@@ -41,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rst_n) v(cal_done) v(cal_err) v(rf_out) v(srcp) v(srcn) i(viref) i(vvdd) i(vvdrv) i(vvps) i(vvaux) v(xdut.lp0) v(xdut.lp1) v(xdut.lp2) v(xdut.lp3) v(xdut.lp4) v(xdut.lp5)
-tran 1n 12.13u
+tran 1n 12.13u 0 10n
 wrdata main.dat v(rst_n) v(cal_done) v(cal_err) v(rf_out) v(srcp) v(srcn) i(viref) i(vvdd) i(vvdrv) i(vvps) i(vvaux) v(xdut.lp0) v(xdut.lp1) v(xdut.lp2) v(xdut.lp3) v(xdut.lp4) v(xdut.lp5)
 .endc
 .end

@@ -28,6 +28,11 @@ GATES = ("xdut.gp", "xdut.gn")
 # The phase at the power-stage gates is held up to this far below the input P1dB.
 PHASE_BACKOFF_DB = 3.0
 WINDOW_PERIODS = 20
+# power staircase
+# benches/tones.py imports this module, so the functions below import it
+# where they use it.
+HOLD = 6e-9
+STEP_PERIODS = 5
 BAND = (1.5e9, 3.5e9)
 BAND_POINTS = 201
 TILT_SPAN = 100e6
@@ -36,7 +41,7 @@ CIRCUIT = """\
 .include {header}
 .include {netlist}
 .include {root}/circuits/spurcal.spice
-.param code_ps=32 code_drv=0 half=0 done=0 vs=0.001
+.param code_ps=32 code_drv=0 half=0 done=0 vs=0.001 trim=2 probe=0 portac=1
 
 * supplies and reference
 vvdd vdd 0 {{vdd}}
@@ -50,9 +55,15 @@ riref iref 0 10meg
 {levels}
 vlhalf lhalf 0 {{vdd*half}}
 vldone ldone 0 {{vdd*done}}
+vlt0 lt0 0 {{vdd*(trim-2*floor(trim/2))}}
+vlt1 lt1 0 {{vdd*floor(trim/2)}}
+
+* differential probe for the tank trim search, open outside it
+iprobep 0 rf_inp dc 0 ac {{probe}}
+iproben rf_inn 0 dc 0 ac {{probe}}
 
 xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 iref cmp bias_ok
-+ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone spurcal_core
++ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone lt0 lt1 spurcal_core
 """
 
 # The search's vectors are made before the first analysis, so they live in the
@@ -62,6 +73,10 @@ let code = 0
 let weight = 32
 let trial = 0
 let final = 0
+let tank = 0
+let tank_gain = 0
+let best_trim = 0
+let best_gain = 0
 alterparam code_ps = 1
 reset
 op
@@ -89,6 +104,30 @@ alterparam done = 1
 reset
 """
 
+# Tank trim search, after the codes: the interstage trim code with the most
+# gain at the tone, as the tester would pick it.
+TANK_SEARCH = """\
+alterparam probe = 1m
+alterparam portac = 0
+while tank <= 3
+  alterparam trim = $&tank
+  reset
+  ac lin 1 {tone} {tone}
+  let tank_gain = mag(v(rf_out) / (v(rf_inp) - v(rf_inn)))
+  echo "tank trim $&tank: gain $&tank_gain"
+  if tank_gain > best_gain
+    let best_gain = tank_gain
+    let best_trim = tank
+  end
+  let tank = tank + 1
+end
+echo "trim_tank = $&best_trim"
+alterparam trim = $&best_trim
+alterparam probe = 0
+alterparam portac = 1
+reset
+"""
+
 
 def levels():
     lines = []
@@ -110,6 +149,7 @@ def deck(sources, analysis, title=None, root=ROOT):
         "set wr_singlescale",
         "set wr_vecnames",
         SEARCH.format(threshold=vdd / 2, offset=OFFSET),
+        TANK_SEARCH.format(tone=TONE),
         analysis,
         ".endc",
         ".end",
@@ -124,7 +164,7 @@ def run(text, name):
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
         raise meas.MeasError(f"ngspice failed on {path}, see {name}.log")
-    values = meas.parse_log_values(result.stdout, ["trim_cmp_code1", "trim_cmp_code63", "trim_code_ps"])
+    values = meas.parse_log_values(result.stdout, ["trim_cmp_code1", "trim_cmp_code63", "trim_code_ps", "trim_tank"])
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     if not values["trim_cmp_code1"] < threshold < values["trim_cmp_code63"]:
         raise meas.MeasError(f"end checks failed: the comparator reads {values['trim_cmp_code1']:.3f} V "
@@ -132,14 +172,18 @@ def run(text, name):
     code = int(values["trim_code_ps"])
     if not 1 <= code <= 63 - OFFSET:
         raise meas.MeasError(f"trim search ended at code {code}, outside 1 to {63 - OFFSET}")
+    tank = int(values["trim_tank"])
+    if not 0 <= tank <= 3:
+        raise meas.MeasError(f"tank trim search ended at code {tank}")
+    print(f"tank_code = {tank}")
     return work, code
 
 
 def sparam():
     ports = "\n".join([
-        "vp1 rf_inp 0 dc 0 ac 1 portnum 1 z0 25",
-        "vp2 rf_inn 0 dc 0 ac 1 portnum 2 z0 25",
-        "vp3 rf_out 0 dc 0 ac 1 portnum 3 z0 50",
+        "vp1 rf_inp 0 dc 0 ac {portac} portnum 1 z0 25",
+        "vp2 rf_inn 0 dc 0 ac {portac} portnum 2 z0 25",
+        "vp3 rf_out 0 dc 0 ac {portac} portnum 3 z0 50",
     ])
     names = " ".join(f"S_{row}_{col}" for row in "123" for col in "123")
     analysis = "\n".join([f"sp lin 100 0.1g 10g", f"wrdata sparam.dat {names}",
@@ -175,59 +219,87 @@ def band_figures(freq, s21):
     return at(TONE), at(TONE + TILT_SPAN / 2) - at(TONE - TILT_SPAN / 2), freq[top]
 
 
-def compression_figures(work, volts):
-    """P1dB, PAE and the highest cascode drain there, and the input P1dB, from the sweep records in work."""
-    window = WINDOW_PERIODS / TONE
+def staircase_ends():
+    """End of every level of the power staircase, in seconds from the start of the transient."""
+    import tones
+    return tones.staircase(SWEEP_DBM, HOLD)[1]
+
+
+def level_windows(t, ends, periods=STEP_PERIODS):
+    """Start and end of the last periods of each level of a staircase record."""
+    t = meas.checks.increasing("t", t)
+    window = periods / TONE
+    windows = []
+    for end in ends:
+        if end > t[-1] * (1 + 1e-9):
+            raise meas.MeasError(f"the record ends at {t[-1]:g} s, before the level ending at {end:g} s")
+        stop = t[t <= end * (1 + 1e-9)][-1]
+        if stop - window < t[0]:
+            raise meas.MeasError(f"the level ending at {end:g} s starts before the record")
+        windows.append((stop - window, stop))
+    return windows
+
+
+def read_sweep(work):
+    data = meas.read_wrdata(work / "power.dat")
+    ends = staircase_ends()
+    return data, data["scale"], ends, level_windows(data["scale"], ends)
+
+
+def sweep_curves(work, volts):
+    """Output power (dBm), PAE (%) and the highest cascode drain (V) at each level of the staircase in work."""
+    import tones
+    data, t, ends, windows = read_sweep(work)
+    vout = tones.staircase_phasors(t, data["v(rf_out)"].real, ends, STEP_PERIODS)
     pout, pae, peak = [], [], []
-    for index, pin in enumerate(SWEEP_DBM):
-        data = meas.read_wrdata(work / f"power{index}.dat")
-        t = data["scale"]
-        vout = meas.tone_phasor(t, data["v(rf_out)"].real, TONE, WINDOW_PERIODS)
-        p_load = meas.sine_power(vout, LOAD_OHM)
-        supplies = [(volts[name], meas.window_mean(t, data[f"i({name})"].real, t[-1] - window, t[-1]))
-                    for name in SUPPLIES]
-        last = t >= t[-1] - window
+    for pin, phasor, (start, stop) in zip(SWEEP_DBM, vout, windows):
+        p_load = meas.sine_power(phasor, LOAD_OHM)
+        supplies = [(volts[name], meas.window_mean(t, data[f"i({name})"].real, start, stop)) for name in SUPPLIES]
+        inside = (t >= start) & (t <= stop)
         pout.append(meas.dbm(p_load))
         pae.append(meas.pae_pct(p_load, meas.watts(pin), supplies))
-        peak.append(max(data[f"v({node})"].real[last].max() for node in DRAINS))
-    p1db_out, p1db_in, _ = meas.p1db(SWEEP_DBM, np.array(pout))
+        peak.append(max(data[f"v({node})"].real[inside].max() for node in DRAINS))
+    return np.array(pout), np.array(pae), np.array(peak)
+
+
+def compression_figures(work, volts):
+    """P1dB, PAE and the highest cascode drain there, and the input P1dB, from the staircase in work."""
+    pout, pae, peak = sweep_curves(work, volts)
+    p1db_out, p1db_in, _ = meas.p1db(SWEEP_DBM, pout)
     return p1db_out, np.interp(p1db_in, SWEEP_DBM, pae), np.interp(p1db_in, SWEEP_DBM, peak), p1db_in
 
 
 def gate_phase_figure(work, top_dbm):
     """Largest phase change (degrees) of the power-stage gates against the source, up to top_dbm of input."""
-    levels = SWEEP_DBM[SWEEP_DBM <= top_dbm]
-    if levels.size < 2:
+    import tones
+    count = int(np.count_nonzero(SWEEP_DBM <= top_dbm))
+    if count < 2:
         raise meas.MeasError(f"fewer than two sweep points at or below {top_dbm:.2f} dBm")
-    phases = []
-    for index in range(levels.size):
-        data = meas.read_wrdata(work / f"power{index}.dat")
-        t = data["scale"]
-        source = meas.tone_phasor(t, data["v(srcp)"].real - data["v(srcn)"].real, TONE, WINDOW_PERIODS)
-        gates = meas.tone_phasor(t, data["v(xdut.gp)"].real - data["v(xdut.gn)"].real, TONE, WINDOW_PERIODS)
-        if abs(source) == 0:
-            raise meas.MeasError(f"no source tone in power{index}.dat")
-        phases.append(np.angle(gates / source))
-    shift = (np.degrees(np.array(phases) - phases[0]) + 180) % 360 - 180
+    data, t, ends, _ = read_sweep(work)
+    ends = ends[:count]
+    source = tones.staircase_phasors(t, data["v(srcp)"].real - data["v(srcn)"].real, ends, STEP_PERIODS)
+    gates = tones.staircase_phasors(t, data["v(xdut.gp)"].real - data["v(xdut.gn)"].real, ends, STEP_PERIODS)
+    if np.any(np.abs(source) == 0):
+        raise meas.MeasError(f"no source tone at level {int(np.argmin(np.abs(source)))} of power.dat")
+    phases = np.angle(gates / source)
+    shift = (np.degrees(phases - phases[0]) + 180) % 360 - 180
     return float(np.max(np.abs(shift)))
 
 
 def power():
+    import tones
+    amplitude, ends = tones.staircase(SWEEP_DBM, HOLD)
     sources = "\n".join([
-        "vsp srcp 0 dc 0 sin(0 {vs/2} 2.5g)",
-        "vsn srcn 0 dc 0 sin(0 {-vs/2} 2.5g)",
-        "rsp srcp rf_inp 25",
-        "rsn srcn rf_inn 25",
-        "rload rf_out 0 50",
+        amplitude,
+        f"vcarrier carrier 0 sin(0 1 {TONE:g})",
+        "bsp srcp 0 v = v(amplitude) * v(carrier) / 2",
+        "bsn srcn 0 v = -v(amplitude) * v(carrier) / 2",
+        *tones.terminations(),
     ])
     saves = " ".join(["v(rf_out)", "v(srcp)", "v(srcn)"] + [f"i({name})" for name in SUPPLIES]
                      + [f"v({node})" for node in DRAINS + GATES])
-    steps = []
-    for index, pin in enumerate(SWEEP_DBM):
-        vs = np.sqrt(8 * SOURCE_OHM * meas.watts(pin))
-        steps += [f"alterparam vs = {vs:.6e}", "reset", "tran 10p 24n 0 10p",
-                  f"wrdata power{index}.dat {saves}"]
-    work, code = run(deck(sources, f"save {saves}\n" + "\n".join(steps)), "power")
+    analysis = [f"save {saves}", f"tran 10p {ends[-1]:.6g} 0 10p", f"wrdata power.dat {saves}"]
+    work, code = run(deck(sources, "\n".join(analysis)), "power")
 
     vrf = float(os.environ["SIGNOFF_VRF"])
     volts = {"vvdd": float(os.environ["SIGNOFF_VDD"]), "vvdrv": vrf, "vvps": vrf, "vvaux": vrf}

@@ -12,6 +12,7 @@ spurcal vcas_ok check: vcas and vcas_ok when the reference arrives 2 us after th
 .include ../circuits/power_stage.spice
 .include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
+.include ../circuits/tank_trim.spice
 .include ../circuits/spurcal.spice
 
 * supplies up, reference from the bench rising 2 us late
@@ -24,7 +25,7 @@ riref iref 0 10meg
 vhigh high 0 {vdd}
 vlow low 0 0
 xdut rf_in rf_in rf_out vrf vrf vrf vdd 0 iref cmp bias_ok
-+ low low low low low high low low low high low high low low spurcal_core
++ low low low low low high low low low high low high low low low high spurcal_core
 rin rf_in 0 25
 rout rf_out 0 50
 

@@ -12,6 +12,7 @@ spurcal vcas switch check: vcas with the replica on and off
 .include ../circuits/power_stage.spice
 .include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
+.include ../circuits/tank_trim.spice
 .include ../circuits/spurcal.spice
 .param done=0
 
@@ -26,7 +27,7 @@ vhigh high 0 {vdd}
 vlow low 0 0
 vdone ldone 0 {vdd*done}
 xdut rf_in rf_in rf_out vrf vrf vrf vdd 0 iref cmp bias_ok
-+ low low low low low high low low low high low high ldone ldone spurcal_core
++ low low low low low high low low low high low high ldone ldone low high spurcal_core
 rin rf_in 0 25
 rout rf_out 0 50
 

@@ -29,8 +29,8 @@ xrdamp gp gn vss sky130_fd_pr__res_high_po w=2 l=3.5 $ about 1.2 kohm
 * interstage tuning, with the driver drains and the power-stage gates
 xcip drvp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcin drvn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xcsp gp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcsp gp vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * power-stage bias to the interstage centre tap, RC low-pass
 xrct vbps vgct vss sky130_fd_pr__res_high_po_0p35 l=10

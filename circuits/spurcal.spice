@@ -1,15 +1,20 @@
 * spurcal top: analog core with its logic buffers, and the whole IP with cal_ctrl
 
 .subckt spurcal rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss clk rst_n iref cal_done cal_err
++ reg_sel reg_din reg_dout
 xcore rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss iref cmp bias_ok
-+ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf cal_done spurcal_core
++ lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf cal_done lti0 lti1 spurcal_core
 xlogic vdd vss clk rst_n cmp bias_ok lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3
-+ ld4 ld5 lhalf cal_done cal_err cal_ctrl
++ ld4 ld5 lhalf cal_done cal_err reg_sel reg_din lreg_dout lti0 lti1
++ cal_ctrl
+
+* register read-back
+xbrd lreg_dout vss vss vdd vdd reg_dout sky130_fd_sc_hd__buf_2
 .ends spurcal
 
-* The RF benches drive lp*, ld*, lhalf and ldone from held logic levels in place of cal_ctrl.
+* The RF benches drive lp*, ld*, lhalf, ldone and lt* from held logic levels in place of cal_ctrl.
 .subckt spurcal_core rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd vss iref cmp
-+ bias_ok lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone
++ bias_ok lp0 lp1 lp2 lp3 lp4 lp5 ld0 ld1 ld2 ld3 ld4 ld5 lhalf ldone lt0 lt1
 
 * bias
 xref vdd vrf_aux vss iref ivcas icmp idacp idacd vrf_ok bias_ref
@@ -35,6 +40,8 @@ xbd4 ld4 vss vss vdd vdd bd4 sky130_fd_sc_hd__buf_2
 xbd5 ld5 vss vss vdd vdd bd5 sky130_fd_sc_hd__buf_2
 xbdn ldone vss vss vdd vdd bdone sky130_fd_sc_hd__buf_2
 xbdi bdone vss vss vdd vdd bdone_n sky130_fd_sc_hd__inv_2
+xbt0 lt0 vss vss vdd vdd bt0 sky130_fd_sc_hd__buf_2
+xbt1 lt1 vss vss vdd vdd bt1 sky130_fd_sc_hd__buf_2
 
 * DACs; the driver's runs at twice the unit and has no half cell
 xdacp vdd vss idacp bp0 bp1 bp2 bp3 bp4 bp5 bph dacps idac6
@@ -51,6 +58,13 @@ xcmp vdd vrf_aux vss irep icmp cmp comparator
 xdrv rf_inp rf_inn ddp ddn vcas ibdrv vss driver
 xps gp gn pdp pdn vcas ibps irep bdone bdone_n vrf_aux vss power_stage
 xpas ddp ddn vrf_drv gp gn ibps pdp pdn vrf_ps rf_out vss passives
+
+* interstage tank trim, 0.25 and 0.5 pF a side; code 2 centres the tank at tt
+xtrim0 gp gn bt0 vmid vss tank_trim mim=11.2 nf=5
+xtrim1 gp gn bt1 vmid vss tank_trim mim=15.8 nf=10
+xrmidh vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=110
+xrmidl vmid vss vss sky130_fd_pr__res_high_po_0p35 l=110
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * estimated wire loads, 0.1 fF/um of route
 cw_ibps ibps vss 20f

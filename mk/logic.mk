@@ -29,3 +29,8 @@ test-logic-py:
 test-logic-smoke: $(LOGIC_BUILD)/cal_ctrl.vvp
 	python3 $(ROOT)/tests/logic/smoke.py $(ROOT)/tests/cases/logic_smoke.cir \
 		--root $(ROOT) --out $(LOGIC_BUILD)/smoke
+
+# Logic bench around the bias model and the reset test, outside sign-off
+.PHONY: logic-bench
+logic-bench:
+	SIGNOFF_DIR=$(LOGIC_BUILD)/bench python3 $(ROOT)/benches/logic.py

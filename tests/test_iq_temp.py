@@ -35,9 +35,10 @@ class DriftTest(unittest.TestCase):
         self.assertAlmostEqual(figures("iq_temp_hot_high.log")["iq_p85_ma"], 6.3)
 
     def test_target_is_n_m_iref(self):
-        # twice every current: the trim point is too far off to be a calibration
-        with self.assertRaisesRegex(meas.MeasError, "far from the 6 mA target"):
-            figures("iq_temp_double.log")
+        # twice every current: a failed calibration, reported as 100 % and more
+        result = figures("iq_temp_double.log")
+        self.assertGreater(result["iq_drift_pct"], 99.0)
+        self.assertGreater(result["iq_trim_error_pct"], 99.0)
 
 
 class InputTest(unittest.TestCase):

@@ -1,4 +1,4 @@
-"""Tests of the power-sweep figures on synthetic sweep records."""
+"""Tests of the power-sweep figures on synthetic staircase records."""
 
 import sys
 from pathlib import Path
@@ -26,31 +26,46 @@ def gate_shift_deg(pin):
     return -0.4 * max(0.0, pin + 24.0)
 
 
-def write_sweep(folder, ps_current=PS_CURRENT, skip=None, phase_sign=1.0, source=1.0):
-    t = np.arange(0, 24e-9 + 1e-15, 10e-12)
+def write_sweep(folder, ps_current=PS_CURRENT, stop=None, phase_sign=1.0, source=1.0, drains=(0.0, 0.0, 0.0, 0.0)):
+    """A staircase record: each level settles to its answer only over the bench's window at its end.
+
+    Before the window the output is at half amplitude, the supply draws twice
+    the current, a drain rings 1 V higher and the gates turn three times as far, so
+    a window that is too long or misplaced reads a different figure.
+    """
+    ends = rf_bench.staircase_ends()
+    window = rf_bench.STEP_PERIODS / rf_bench.TONE
+    t = np.arange(0, ends[-1] + 1e-15, 10e-12)
+    if stop is not None:
+        t = t[t <= stop]
+    level = np.searchsorted(ends, t - 1e-15)
+    settled = t >= ends[np.minimum(level, ends.size - 1)] - window - 1e-15
+    pins = np.concatenate([rf_bench.SWEEP_DBM, [rf_bench.SWEEP_DBM[-1]]])[level]
+    pins[t < ends[0] - rf_bench.HOLD] = rf_bench.SWEEP_DBM[0] - 1.5
+    phase = 2 * np.pi * rf_bench.TONE * t
+    amplitude = np.sqrt(2 * 50.0 * 1e-3 * 10 ** ((pins + np.array([gain_db(pin) for pin in pins])) / 10))
+    amplitude = np.where(settled, amplitude, 0.5 * amplitude)
+    peak = VRF + 0.2 * (pins + 30.0)
+    shift = np.radians(phase_sign * np.array([gate_shift_deg(pin) for pin in pins]))
+    shift = np.where(settled, shift, 3 * shift)
+    columns = {
+        "v(rf_out)": amplitude * np.cos(phase),
+        "v(srcp)": 0.05 * source * np.cos(phase + 0.3),
+        "v(srcn)": -0.05 * source * np.cos(phase + 0.3),
+        "i(vvdd)": np.zeros_like(t),
+        "i(vvdrv)": np.zeros_like(t),
+        "i(vvps)": np.where(settled, -ps_current, -2 * ps_current),
+        "i(vvaux)": np.zeros_like(t),
+        "v(xdut.gp)": 0.5 + 0.2 * np.cos(phase + 1.0 + shift),
+        "v(xdut.gn)": 0.5 - 0.2 * np.cos(phase + 1.0 + shift),
+    }
+    for node, offset in zip(rf_bench.DRAINS, drains):
+        swing = np.where(settled, peak - VRF + offset, peak - VRF + 1.0)
+        columns[f"v({node})"] = VRF + swing * np.cos(phase)
     names = ["v(rf_out)", "v(srcp)", "v(srcn)"] + [f"i({name})" for name in rf_bench.SUPPLIES] \
         + [f"v({node})" for node in rf_bench.DRAINS + rf_bench.GATES]
-    for index, pin in enumerate(rf_bench.SWEEP_DBM):
-        if index == skip:
-            continue
-        amplitude = np.sqrt(2 * 50.0 * 1e-3 * 10 ** ((pin + gain_db(pin)) / 10))
-        peak = VRF + 0.2 * (pin + 30.0)
-        columns = {
-            "v(rf_out)": amplitude * np.cos(2 * np.pi * rf_bench.TONE * t),
-            "v(srcp)": 0.05 * source * np.cos(2 * np.pi * rf_bench.TONE * t + 0.3),
-            "v(srcn)": -0.05 * source * np.cos(2 * np.pi * rf_bench.TONE * t + 0.3),
-            "i(vvdd)": np.zeros_like(t),
-            "i(vvdrv)": np.zeros_like(t),
-            "i(vvps)": np.full_like(t, -ps_current),
-            "i(vvaux)": np.zeros_like(t),
-        }
-        for node in rf_bench.DRAINS:
-            columns[f"v({node})"] = VRF + (peak - VRF) * np.cos(2 * np.pi * rf_bench.TONE * t)
-        shift = np.radians(phase_sign * gate_shift_deg(pin))
-        columns["v(xdut.gp)"] = 0.5 + 0.2 * np.cos(2 * np.pi * rf_bench.TONE * t + 1.0 + shift)
-        columns["v(xdut.gn)"] = 0.5 - 0.2 * np.cos(2 * np.pi * rf_bench.TONE * t + 1.0 + shift)
-        table = np.column_stack([t] + [columns[name] for name in names])
-        np.savetxt(folder / f"power{index}.dat", table, header=" ".join(["time"] + names), comments="")
+    table = np.column_stack([t] + [columns[name] for name in names])
+    np.savetxt(folder / "power.dat", table, header=" ".join(["time"] + names), comments="")
 
 
 def pae_at(pin):
@@ -84,9 +99,32 @@ def test_supply_sign_mistake_fails(tmp_path):
 
 
 def test_missing_record_fails(tmp_path):
-    write_sweep(tmp_path, skip=5)
-    with pytest.raises(MeasError, match="power5.dat"):
+    with pytest.raises(MeasError, match="power.dat"):
         rf_bench.compression_figures(tmp_path, VOLTS)
+
+
+def test_truncated_record_fails(tmp_path):
+    write_sweep(tmp_path, stop=rf_bench.staircase_ends()[-1] - 1e-9)
+    with pytest.raises(MeasError, match="record ends"):
+        rf_bench.compression_figures(tmp_path, VOLTS)
+    with pytest.raises(MeasError, match="record ends"):
+        rf_bench.sweep_curves(tmp_path, VOLTS)
+
+
+def test_drain_peak_takes_the_highest_drain(tmp_path):
+    write_sweep(tmp_path, drains=(0.0, 0.3, 0.0, 0.1))
+    high_second = rf_bench.compression_figures(tmp_path, VOLTS)[2]
+    write_sweep(tmp_path, drains=(0.1, 0.0, 0.0, 0.3))
+    high_fourth = rf_bench.compression_figures(tmp_path, VOLTS)[2]
+    assert high_second == pytest.approx(VRF + 0.2 * 16.0 + 0.3, abs=0.01)
+    assert high_fourth == pytest.approx(high_second, abs=1e-6)
+
+
+def test_levels_end_on_the_staircase():
+    ends = rf_bench.staircase_ends()
+    assert ends.size == rf_bench.SWEEP_DBM.size
+    assert np.allclose(np.diff(ends), rf_bench.HOLD)
+    assert rf_bench.HOLD >= 2 * rf_bench.STEP_PERIODS / rf_bench.TONE
 
 
 def resonance(freq, f0, q=5.0, scale=10.0):

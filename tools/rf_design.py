@@ -17,17 +17,12 @@ sys.path.insert(0, str(TOOLS.parent / "benches"))
 sys.path.insert(0, str(TOOLS.parent))
 import meas  # noqa: E402
 import rf_bench  # noqa: E402
+import tones  # noqa: E402
 from kit_corner import chosen_corners, corner_header  # noqa: E402
 
 CELLS = Path("libs.ref") / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-SETTLE = 24e-9
-
-# Two tones 50 MHz apart about 2.5 GHz; every product is a multiple of 25 MHz,
-# so one 40 ns window holds whole periods of all four.
-SPACING = 50e6
-GRID = 25e6
-LOWER, UPPER = rf_bench.TONE - SPACING / 2, rf_bench.TONE + SPACING / 2
-IM_LOWER, IM_UPPER = 2 * LOWER - UPPER, 2 * UPPER - LOWER
+SETTLE = tones.SETTLE
+LOWER, UPPER, IM_LOWER, IM_UPPER, GRID = tones.LOWER, tones.UPPER, tones.IM_LOWER, tones.IM_UPPER, tones.GRID
 
 PROBES = {"source": ("srcp", "srcn"), "driver": ("xdut.ddp", "xdut.ddn"),
           "gate": ("xdut.gp", "xdut.gn"), "output": ("rf_out", None)}
@@ -46,16 +41,6 @@ def prepare(corner, folder, root):
                       SIGNOFF_DIR=str(folder))
 
 
-def sources(tones):
-    lines = [f"vsp{k} srcp{k} srcp{k + 1} dc 0 sin(0 {{vs/2}} {f:.6g})" for k, f in enumerate(tones)]
-    lines += [f"vsn{k} srcn{k} srcn{k + 1} dc 0 sin(0 {{-vs/2}} {f:.6g})" for k, f in enumerate(tones)]
-    last = len(tones)
-    lines += [f"vsp{last} srcp{last} 0 0", f"vsn{last} srcn{last} 0 0",
-              "vbp srcp srcp0 0", "vbn srcn srcn0 0",
-              "rsp srcp rf_inp 25", "rsn srcn rf_inn 25", "rload rf_out 0 50"]
-    return "\n".join(lines)
-
-
 def saves():
     nodes = sorted({node for pair in PROBES.values() for node in pair if node})
     return " ".join(f"v({node})" for node in nodes)
@@ -67,18 +52,14 @@ def probe(data, name):
     return v - data[f"v({minus})"].real if minus else v
 
 
-def source_volts(pin_dbm):
-    return np.sqrt(8 * rf_bench.SOURCE_OHM * meas.watts(pin_dbm))
-
-
 def sweep(root, title, levels):
     """Single-tone sweep: output power, and gain and phase of each stage against the source."""
     steps = []
     for index, pin in enumerate(levels):
-        steps += [f"alterparam vs = {source_volts(pin):.6e}", "reset",
+        steps += [f"alterparam vs = {tones.source_volts(pin):.6e}", "reset",
                   f"tran 10p {SETTLE + rf_bench.WINDOW_PERIODS / rf_bench.TONE:.4g} 0 10p",
                   f"wrdata sweep{index}.dat {saves()}"]
-    work, code = rf_bench.run(rf_bench.deck(sources([rf_bench.TONE]), f"save {saves()}\n" + "\n".join(steps),
+    work, code = rf_bench.run(rf_bench.deck(tones.sources([rf_bench.TONE]), f"save {saves()}\n" + "\n".join(steps),
                                             title, root), title)
     rows = []
     for index, pin in enumerate(levels):
@@ -133,12 +114,10 @@ def probe_ac(data, name):
 
 def twotone(root, title, pin_dbm):
     """Two-tone at one input power per tone: output per tone and both IM3 products, in dBm."""
-    stop = SETTLE + 1 / GRID
-    analysis = "\n".join([f"save {saves()}", f"alterparam vs = {source_volts(pin_dbm):.6e}", "reset",
-                          f"tran 10p {stop:.4g} 0 10p", f"wrdata twotone.dat {saves()}"])
-    work, code = rf_bench.run(rf_bench.deck(sources([LOWER, UPPER]), analysis, title, root), title)
+    analysis = tones.twotone_analysis(pin_dbm, saves())
+    work, code = rf_bench.run(rf_bench.deck(tones.sources([LOWER, UPPER]), analysis, title, root), title)
     data = meas.read_wrdata(work / "twotone.dat")
-    amps = meas.tone_phasors(data["scale"], probe(data, "output"), [IM_LOWER, LOWER, UPPER, IM_UPPER], GRID, 1)
+    amps = tones.twotone_products(data["scale"], probe(data, "output"))
     return code, [meas.dbm(meas.sine_power(a, rf_bench.LOAD_OHM)) for a in amps]
 
 

@@ -13,8 +13,11 @@ vclk clk 0 pulse(0 {vdd} 50n 100p 100p {period/2 - 100p} {period})
 * start-up reset in cal_ctrl.spice.
 vrst rst_n 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 
+vsel reg_sel 0 0
+vdin reg_din 0 0
+
 xdut vdd 0 clk rst_n cmp vdd cp0 cp1 cp2 cp3 cp4 cp5 cd0 cd1 cd2 cd3 cd4 cd5
-+ half_en cal_done cal_err cal_ctrl
++ half_en cal_done cal_err reg_sel reg_din reg_dout ti0 ti1 cal_ctrl
 
 * Output loads, about one buffer input each
 ccp0 cp0 0 2f
@@ -32,6 +35,9 @@ ccd5 cd5 0 2f
 chalf half_en 0 2f
 cdone cal_done 0 2f
 cerr cal_err 0 2f
+cdout reg_dout 0 2f
+cti0 ti0 0 2f
+cti1 ti1 0 2f
 
 * Comparator stand-in
 * The replica follows the code through a 20 ns bias settling time, and the
@@ -47,6 +53,7 @@ bps code_ps 0 v = (v(cp0) + 2*v(cp1) + 4*v(cp2) + 8*v(cp3) + 16*v(cp4)
 + + 32*v(cp5)) / {vdd}
 bdrv code_drv 0 v = (v(cd0) + 2*v(cd1) + 4*v(cd2) + 8*v(cd3) + 16*v(cd4)
 + + 32*v(cd5)) / {vdd}
+btrim trim 0 v = (v(ti0) + 2*v(ti1)) / {vdd}
 
 .tran 1n 11u
 
@@ -69,6 +76,9 @@ bdrv code_drv 0 v = (v(cd0) + 2*v(cd1) + 4*v(cd2) + 8*v(cd3) + 16*v(cd4)
 .meas tran half_final find v(half_en) at=10.9u
 .meas tran done_final find v(cal_done) at=10.9u
 .meas tran err_max max v(cal_err) from=0 to=11u
+.meas tran trim_first find v(trim) at=0.5u
+.meas tran trim_final find v(trim) at=10.9u
+.meas tran dout_max max v(reg_dout) from=0 to=11u
 
 .control
 set num_threads=1

@@ -21,6 +21,10 @@ module cal_ctrl_tb;
     logic       half_en;
     logic       cal_done;
     logic       cal_err;
+    logic       reg_sel = 1'b0;
+    logic       reg_din = 1'b0;
+    logic       reg_dout;
+    logic [1:0] trim_is;
 
     cal_ctrl dut (
         .clk(clk),
@@ -31,7 +35,11 @@ module cal_ctrl_tb;
         .code_drv(code_drv),
         .half_en(half_en),
         .cal_done(cal_done),
-        .cal_err(cal_err)
+        .cal_err(cal_err),
+        .reg_sel(reg_sel),
+        .reg_din(reg_din),
+        .reg_dout(reg_dout),
+        .trim_is(trim_is)
     );
 
     always #50 clk = ~clk;
@@ -79,7 +87,7 @@ module cal_ctrl_tb;
     // Reduction XOR is X when any bit is X or Z. Icarus gets $isunknown of a
     // concatenation wrong, so it is not used here.
     function automatic bit outputs_known();
-        return (^{code_ps, code_drv, half_en, cal_done, cal_err}) !== 1'bx;
+        return (^{code_ps, code_drv, half_en, cal_done, cal_err, reg_dout, trim_is}) !== 1'bx;
     endfunction
 
     // Record cycles first..last, sampled just after each rising edge.
@@ -272,6 +280,29 @@ module cal_ctrl_tb;
         check(unknown_cycles == 0, $sformatf("%s: X or Z on outputs in %0d cycles", name, unknown_cycles));
     endtask
 
+    // Register frames, driven at falling edges. Data bit n of a read is
+    // sampled just before the rising edge that takes data bit n.
+    task automatic frame(input bit write, input logic [2:0] address, input logic [7:0] data,
+                         output logic [7:0] read_data);
+        logic [11:0] word;
+
+        word = {write, address, data};
+        @(negedge clk);
+        reg_sel = 1'b1;
+        for (int i = 11; i >= 0; i--) begin
+            reg_din = word[i];
+            #45;
+            if (i < 8)
+                read_data[i] = reg_dout;
+            @(negedge clk);
+        end
+        reg_sel = 1'b0;
+        reg_din = 1'b0;
+    endtask
+
+    logic [7:0] read_data;
+    int frame_end;
+
     int sar_cycle [0:13];
     int sar_code  [0:13];
     int err_at;
@@ -366,6 +397,39 @@ module cal_ctrl_tb;
               && first_high_err(TRACE_CYCLES) == 0,
               "bias_ok low after cal_done: codes or flags moved");
         bias_ok = 1'b1;
+
+        // Register port: trim, override and recal
+        // The port is held in reset for two cycles after the release.
+        restart(20.5, CMP_NORMAL);
+        fork
+            record(1, DONE_CYCLE + 5);
+            begin
+                repeat (2) @(posedge clk);
+                check(trim_is == 2'd2, "trim not at its reset value");
+                frame(1'b0, 3'd1, 8'h00, read_data);
+                check(read_data == 8'h02, $sformatf("trim reads %h", read_data));
+                frame(1'b1, 3'd1, 8'h01, read_data);
+                check(trim_is == 2'd1, "trim write");
+            end
+        join
+        check(trace_done[DONE_CYCLE] === 1'b1 && trace_ps[DONE_CYCLE] == 20,
+              "calibration disturbed by register frames");
+        frame(1'b0, 3'd2, 8'h00, read_data);
+        check(read_data == 8'd20, $sformatf("code_ps reads %0d", read_data));
+        frame(1'b1, 3'd2, 8'd9, read_data);
+        frame(1'b1, 3'd3, 8'd17, read_data);
+        frame(1'b1, 3'd0, 8'h02, read_data);
+        @(posedge clk);
+        #1;
+        check(code_ps == 9 && code_drv == 17 && cal_done && half_en && !cal_err, "override");
+        frame(1'b1, 3'd0, 8'h01, read_data);
+        frame_end = 0;
+        do begin
+            @(posedge clk);
+            #1 frame_end++;
+        end while (!cal_done && frame_end < TRACE_CYCLES);
+        check(frame_end == DONE_CYCLE, $sformatf("recal took %0d cycles", frame_end));
+        check(code_ps == 20 && trim_is == 2'd1, "recal result or trim");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed != 0);

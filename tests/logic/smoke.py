@@ -14,6 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
 import ratios  # noqa: E402
 
 OFFSET = ratios.offset()
+TRIM_RESET = re.compile(r"parameter\s+logic\s*\[1:0\]\s*TRIM_RESET\s*=\s*2'b([01]{2})")
 DONE_CYCLE = 98
 CLK_TO_Q = (0.25e-9, 0.45e-9)
 RISE_10_90 = (50e-12, 120e-12)
@@ -21,7 +22,8 @@ RISE_10_90 = (50e-12, 120e-12)
 MEASURES = (
     "t_edge1", "t_edge98", "t_done", "period", "done_delay", "clk_to_q",
     "done_rise", "drv_before", "half_before", "code_ps_final",
-    "code_drv_final", "half_final", "done_final", "err_max",
+    "code_drv_final", "half_final", "done_final", "err_max", "trim_first",
+    "trim_final", "dout_max",
 )
 
 # ngspice keeps going after most of these, so they are caught in the log.
@@ -104,7 +106,14 @@ def parse_measures(log, names=MEASURES):
     return found
 
 
-def judge(values, vdd, code):
+def trim_reset(root):
+    found = TRIM_RESET.findall((pathlib.Path(root) / "rtl" / "cal_ctrl.sv").read_text())
+    if len(found) != 1:
+        raise SmokeError(f"expected one TRIM_RESET parameter in cal_ctrl.sv, found {len(found)}")
+    return int(found[0], 2)
+
+
+def judge(values, vdd, code, trim=0b10):
     """Checks as (name, passed, detail) for one run."""
     cycles = math.floor(values["done_delay"] / values["period"] + 1e-6) + 1
     checks = [
@@ -122,6 +131,9 @@ def judge(values, vdd, code):
         ("high_level", all(abs(values[name] - vdd) < 0.01 * vdd for name in ("half_final", "done_final")),
          f"half_en {values['half_final']:g} V, cal_done {values['done_final']:g} V at vdd {vdd:g} V"),
         ("no_error", values["err_max"] < 0.1 * vdd, f"cal_err peak {values['err_max']:g} V"),
+        ("trim", all(abs(values[name] - trim) < 0.01 for name in ("trim_first", "trim_final")),
+         f"trim {values['trim_first']:g} then {values['trim_final']:g}, expected {trim}"),
+        ("reg_dout_idle", values["dout_max"] < 0.1 * vdd, f"reg_dout peak {values['dout_max']:g} V"),
     ]
     return checks
 
@@ -162,9 +174,10 @@ def main():
             raise SmokeError(f"project root {root} has capitals, which ngspice drops from the d_cosim path")
         lines = flatten(args.deck, root)
         code = math.floor(read_param(lines, "target"))
+        trim = trim_reset(root)
         for vdd in SUPPLIES:
             log = run_ngspice(set_param(lines, "vdd", vdd), out / f"smoke_{vdd:g}.cir")
-            for name, ok, detail in judge(parse_measures(log), vdd, code):
+            for name, ok, detail in judge(parse_measures(log), vdd, code, trim):
                 print(f"{'pass' if ok else 'FAIL'} vdd={vdd:g} {name}: {detail}")
                 passed += ok
                 failed += not ok

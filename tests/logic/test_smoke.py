@@ -14,8 +14,8 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def failing(log, vdd=1.8, code=21):
-    return sorted(name for name, ok, _ in smoke.judge(smoke.parse_measures(log), vdd, code) if not ok)
+def failing(log, vdd=1.8, code=21, trim=0b10):
+    return sorted(name for name, ok, _ in smoke.judge(smoke.parse_measures(log), vdd, code, trim) if not ok)
 
 
 class JudgeTest(unittest.TestCase):
@@ -43,6 +43,20 @@ class JudgeTest(unittest.TestCase):
     def test_reversed_bits(self):
         self.assertEqual(failing(case("logic_smoke_bits.log")), ["code_ps"])
         self.assertEqual(failing(case("logic_smoke_good.log"), code=42), ["code_drv", "code_ps"])
+
+    def test_trim_order_and_register_port(self):
+        swapped = case("logic_smoke_good.log").replace(
+            "trim_final          =  2.000000e+00", "trim_final          =  1.000000e+00")
+        self.assertEqual(failing(swapped), ["trim"])
+        self.assertEqual(failing(case("logic_smoke_good.log"), trim=0b01), ["trim"])
+        busy = case("logic_smoke_good.log").replace(
+            "dout_max            =  0.000000e+00", "dout_max            =  1.800000e+00")
+        self.assertEqual(failing(busy), ["reg_dout_idle"])
+
+    def test_trim_reset_read_from_rtl(self):
+        self.assertEqual(smoke.trim_reset(CASES.parent.parent), 0b10)
+        with self.assertRaisesRegex(smoke.SmokeError, "found 0"):
+            smoke.trim_reset(CASES / "ratios_bad")
 
 
 class InputTest(unittest.TestCase):

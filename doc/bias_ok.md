@@ -25,7 +25,7 @@ Trip points from `make vrf-detect` (benches/vrf_detect.sp, vrf_aux ramped up and
 
 The rising point has to lie between the replica mirror's headroom limit and the lowest RF supply of 3.0 V. In trim searches made while designing (not kept, ngspice's default mode, with the first cut's diode-connected bias devices), the code at tt held at 33 from 2.8 down to 2.5 V of vrf_aux and moved to 34 at 2.4 V and 39 at 2.2 V, and at ss_cold it moved from 35 to 36 at 2.5 V and the search failed at 2.4 V. The trip point follows the res_high_po corner, which is high at ss, where the limit is highest too. The margin to 3.0 V is smallest at ss_hot (0.11 V).
 
-Note that the detector compares against iref. With iref missing, vrf_ok rises as soon as vrf_aux passes about 0.8 V, and the end checks then raise cal_err as before.
+Note that the detector compares against iref. With iref missing, vrf_ok rises as soon as vrf_aux passes about 0.8 V, but vcas_ok stays low, so bias_ok holds the wait. cal_ctrl raises cal_err once that hold has lasted 4096 cycles (doc/logic.md, section Missing iref).
 
 ## cal_ctrl
 
@@ -39,7 +39,7 @@ cal_ctrl takes bias_ok through a two-flop synchroniser that clears with rst_n, s
 
 We keep the codes after cal_done because they depend on device ratios, not on vrf_aux, and a new search with the RF path running would step both stages' bias. A dip of bias_ok is not a range fault, so it raises no cal_err, while a cal_err from an earlier failed check stays up until a calibration completes. A pulse shorter than a clock period may or may not reach the synchroniser's output. Either way the result is one of the cases above.
 
-The Icarus testbench (tests/logic/cal_ctrl_tb.sv, `make test`) checks bias_ok released at cycles 40 and 230 (cal_done exactly 98 cycles later with the right codes and no cal_err), bias_ok falling for 5 cycles in the wait, for 12 cycles during the end checks and for 1 cycle during the search (code 0 from three cycles after the fall, full restart, no cal_err), and bias_ok falling after cal_done with the target moved (codes and flags hold). It reports 154 checks passed. The d_cosim wrapper passes bias_ok as the fourth bit of its input vector.
+The Icarus testbench (tests/logic/cal_ctrl_tb.sv, `make test`) checks bias_ok released at cycles 40 and 230 (cal_done exactly 98 cycles later with the right codes and no cal_err), bias_ok falling for 5 cycles in the wait, for 12 cycles during the end checks and for 1 cycle during the search (code 0 from three cycles after the fall, full restart, no cal_err), and bias_ok falling after cal_done with the target moved (codes and flags hold). It reported 154 checks passed when bias_ok was added; with the register port it now reports 162. The d_cosim wrapper passes bias_ok as the fourth bit of its input vector.
 
 ## bias_ok bench
 

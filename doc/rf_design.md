@@ -43,7 +43,26 @@ The row of our own, tilt within plus or minus 1 dB, is missed at three corners. 
 2. 0.6 kohm across the gates: 19.23, 17.20 and 21.66 dB of gain, tilt +0.25, -1.67 and +1.72 dB. Lower Q in the interstage halves its share of the tilt, but the output balun, loaded by 50 ohm, moves with the same MIM corner and stays.
 3. 1.2 kohm across the gates and 1.2 kohm across the driver drains: 18.01, 16.25 and 20.56 dB, tilt +0.20, -1.42 and +1.43 dB.
 
-Each halving of the loaded Q costs about 1 to 2 dB of gain at ss_hot and buys only a few tenths of a dB of tilt, because both tanks move together. A lower Q alone cannot reach plus or minus 1 dB with 14 dB left at ss_hot, so we choose the 2-bit switched MIM trim on each tank (about 6 % steps, set once per die at test through the logic, and picked in the benches by a trim search on gain at 2.5 GHz). It needs the register interface of the logic and is not built yet, so the tilt row stays pending with its best figure.
+Each halving of the loaded Q costs about 1 to 2 dB of gain at ss_hot and buys only a few tenths of a dB of tilt. A lower Q alone cannot reach plus or minus 1 dB with 14 dB left at ss_hot, so we chose a 2-bit switched MIM trim, set once per die at test through the logic's register port and picked in the benches by a trim search on gain at 2.5 GHz.
+
+## Tank trim
+
+Before drawing the trim we checked which tank sets the tilt. With every tuning MIM of one tank made 10 % larger (`tools/rf_design.py ac --corner tt`, schematic, in a scratch copy), the interstage moved the peak from 2.54 to 2.45 GHz and the tilt from +1.26 to -1.00 dB, while the output balun moved the peak by less than 10 MHz and the tilt by 0.26 dB. The balun is loaded by 50 ohm and its Q is low, so only the interstage is trimmed. Its register field is trim_is (doc/logic.md), and the output balun has none.
+
+Each trim bit (circuits/tank_trim.spice) is a pair of MIMs from the power-stage gates to a pair of nfet_01v8 switches, 0.25 pF a side for bit 0 and 0.5 pF for bit 1. The bottom plates idle at vmid, a res_high_po divider at half of vdd, through 100 kohm, so an off switch sees the plate swing about 0.9 V and never forward-biases its drain junction. The fixed gate MIMs were cut from 19 um to 10.5 um square so that code 2 centres the tank at tt with the extracted power stage. In a schematic AC run at tt (a scratch script on rf_bench's deck, not kept), a step of 0.19 pF moved the peak by about 90 MHz, so a step of 0.25 pF is near the 11 % of MIM capacitance that the cap corners move. The cap-high corners then take code 1 and the cap-low corner code 3.
+
+The trim search runs after the code search in every RF command bench (benches/rf_bench.py). A differential current probe on the input, open outside the search, measures the voltage gain to rf_out at 2.5 GHz for codes 0 to 3, and the code with the most gain is held for the analysis. The S-parameter ports carry no AC drive during the search.
+
+sparam on the extracted power stage (`signoff sim signoff/spurcal.toml sparam --corner C`):
+
+| corner | trim code | gain (dB) | tilt (dB) | peak (GHz) |
+|---|---|---|---|---|
+| tt | 2 | 20.25 | +0.01 | 2.50 |
+| ss_hot (cap high) | 1 | 19.38 | -0.00 | 2.50 |
+| ss_cold (cap high) | 1 | 23.56 | -0.06 | 2.50 |
+| ff_cold (cap low) | 3 | 21.05 | +0.35 | 2.52 |
+
+A first size of 0.19 pF a step was too small. The search then chose code 0 at both ss corners (peak 2.57 GHz, tilt +1.7 dB) and code 3 at ff_cold (+0.88 dB), because the gain at 2.5 GHz favours the lighter code when the right one is missing. The switches cost about 1 dB of gain at tt against the untrimmed tank (21.47 dB in CI), while ss_hot, the corner of least gain, gained 0.7 dB from the centring.
 
 ## IM3 budget and the driver
 
@@ -87,3 +106,41 @@ Worse sideband at 6 dB back-off, 1.2 kohm damping, interstage MIMs 1 to 2 % wide
 The first cut gave -24.9 to -26.3 dBc on the worse sideband. The sidebands now split by up to 3.5 dB, following the tilt of the cap corners. The stage tables of these runs show why the balance moves with the corner: at ss_hot and ss_cold the driver expands slightly (up to +0.15 dB) along with the power stage, so nothing cancels there, while at ff_cold the driver compresses by 0.9 dB at -9 dBm of input. The driver's bias follows code plus offset, in absolute current, while its distance from its own zero crossing moves with the corner.
 
 `make twotone` repeats these runs on the circuit as it now stands (cascoded bias devices, replica-made vcas, extracted wiring not included) in sign-off's ngspice settings, and writes doc/twotone.md. Its worse sideband is -33.51 dBc at tt, -31.95 at ss_hot and -33.04 at ss_cold; ff_cold is taken at its early P1dB of 4.95 dBm and does not count. The IMD3 row of the specification is judged on the model.
+
+## Power sweep
+
+The power bench (`python3 benches/rf_bench.py power`) sweeps the 19 input levels from -30 to -3 dBm in one transient, as a staircase of source amplitude on the 2.5 GHz carrier. A lead-in level one step below the first is held for 12 ns, and every level after it for 6 ns. Each level is read over its last 5 carrier periods (2 ns): the output tone, the mean of each supply current (vvdd, vvdrv, vvps, vvaux), the highest of the four cascode drains, and the phase of the power-stage gates against the source. P1dB, PAE, drain peak and gate phase are then taken from these 19 points as before.
+
+The bench used to restart from the operating point at every level and read the last 20 periods of a 24 ns transient. The staircase cuts the transient from 456 ns to 126 ns. The tanks lag an amplitude step by about 0.9 ns, and every recorded level follows an equal step of 1.5 dB, so the lag is nearly the same at every level (see "Envelope model of the RF path", section "Staircase settling"). The supply currents settle more slowly, because the power-stage gate bias comes through the 16 ns RC at the interstage centre tap (xrct and xcct). Neither method waits for that RC, so what matters is that the two agree. In the tt runs below, the power-stage current of the reset method still grows by about 0.03 mA between its 20-period and its 5-period window near P1dB, and the staircase's is within 0.035 mA of it at every level.
+
+A 5 ns hold, as in the model bench, read 0.02 to 0.035 dB low in output and up to 0.07 mA short in power-stage current near P1dB, so PAE came out about 0.07 percent point low. That is inside what we accept, but 6 ns brings every figure to within 0.01 dB, 0.015 percent point and 3 mV of the reset method for 7 to 25 % more CPU, so we hold for 6 ns. The gate phase keeps a difference of about 0.03 degrees at ss_hot.
+
+Runs are `signoff sim signoff/spurcal.toml power --corner C --samples 0`, which runs vrf 3.3 V at tt and 3.0 V at ss_hot, and 3.6 V at both. The power stage is extracted (capacitance) and the other blocks are transistor schematics, trim searches included. Reset figures are from commit 3d05964, the 5 ns staircase from bb80592 and the 6 ns staircase from 6108d77:
+
+| run | reset | staircase, 5 ns | staircase, 6 ns |
+|---|---|---|---|
+| tt, P1dB (dBm) | 12.277 | 12.246 | 12.269 |
+| tt, PAE (%) | 17.694 | 17.620 | 17.679 |
+| tt, drain peak (V) | 4.913 | 4.907 | 4.910 |
+| tt, gate phase (deg) | 2.732 | 2.702 | 2.717 |
+| tt vrf=3.6, P1dB (dBm) | 12.625 | 12.595 | 12.619 |
+| tt vrf=3.6, PAE (%) | 17.202 | 17.131 | 17.189 |
+| tt vrf=3.6, drain peak (V) | 5.281 | 5.274 | 5.278 |
+| tt vrf=3.6, gate phase (deg) | 2.731 | 2.702 | 2.717 |
+| ss_hot, P1dB (dBm) | 12.469 | 12.446 | 12.466 |
+| ss_hot, PAE (%) | 19.145 | 19.082 | 19.136 |
+| ss_hot, drain peak (V) | 4.554 | 4.550 | 4.552 |
+| ss_hot, gate phase (deg) | 3.057 | 3.001 | 3.027 |
+| ss_hot vrf=3.6, P1dB (dBm) | 13.353 | 13.333 | 13.354 |
+| ss_hot vrf=3.6, PAE (%) | 18.440 | 18.388 | 18.440 |
+| ss_hot vrf=3.6, drain peak (V) | 5.320 | 5.317 | 5.320 |
+| ss_hot vrf=3.6, gate phase (deg) | 3.055 | 2.997 | 3.023 |
+
+CPU of one such run (one corner, both supplies), user plus system from `/usr/bin/time`:
+
+| corner | reset (s) | staircase, 5 ns (s) | staircase, 6 ns (s) |
+|---|---|---|---|
+| tt | 1050 | 310 | 333 |
+| ss_hot | | 274 | 343 |
+
+At tt the staircase costs 3.2 times less than the reset method. The reset method was timed at tt only.

@@ -1,0 +1,157 @@
+# spurcal datasheet
+
+spurcal is a self-calibrating differential PA driver for 2.5 GHz on SKY130. It takes a 50 ohm differential input and delivers about 12 dBm into a 50 ohm single-ended load through an on-chip output balun, with 20 dB of gain at typical. Its linearity comes from complementary gm3 bias: the driver sits above the gm3 zero crossing of its common-source device and the power stage below it, so their third-order products have opposite sign and partly cancel (Jin et al., "A highly linear fully integrated CMOS power amplifier with an analog predistortion technique", sections 2 and 3). At power-up a 6-bit SAR sets the power-stage bias against a replica inside the power-stage array, and the driver code follows at a fixed offset, so both bias points track process and temperature in current density. A small serial register port lets a tester set the interstage tank trim once per die, read the codes, override them and restart the calibration.
+
+The power stage and its replica are drawn and extracted (capacitance). The other blocks are transistor schematics with junction areas and estimated wire loads. The transformers are lumped models with Q = 10 and k = 0.7, outside the drawn core.
+
+## Block diagram
+
+```
+                 vrf_drv (centre tap)              vrf_ps (centre tap)
+                      |                                  |
+ rf_inp --+    +------+------+    +-------------+   +-----+------+
+ rf_inn --+--->|   driver    |===>| interstage  |==>| power_stage|===> output balun ===> rf_out (50 ohm)
+               | CS + casc.  |    | transformer |   | CS + casc. |
+               +------+------+    | + tank_trim |   | + replica  |
+                      ^           +------+------+   +-----+------+
+                      |                  ^ trim_is        | i_rep
+        idac6 -> bias_dev (driver)  idac6 -> bias_dev      v
+          ^                           ^               comparator <--- iref copy
+   iref --+-- bias_ref ---------------+                    |
+                 |  vrf_ok     vcas_gen -> vcas (all cascodes)
+                 |               | vcas_ok                 |
+                 +---> AND <-----+                         |
+                        | bias_ok                          |
+   clk, rst_n ---> cal_ctrl (SystemVerilog SAR) <----------+
+   reg_sel, reg_din --->|---> reg_dout
+                        +--> codes, trim, cal_done, cal_err
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| rf_inp, rf_inn | in | RF | differential input, 50 ohm differential source |
+| rf_out | out | RF | single-ended output of the balun into 50 ohm |
+| vrf_drv, vrf_ps | supply | 3.0 to 3.6 V | driver and power-stage drains, through the transformer centre taps |
+| vrf_aux | supply | 3.0 to 3.6 V | replica mirror, cascode-gate generator and vrf_aux detector |
+| vdd | supply | 1.62 to 1.98 V | bias, DACs, comparator, tank trim and logic |
+| vss | ground | | one ground, substrate included |
+| clk | in | vdd | 10 MHz clock |
+| rst_n | in | vdd | active low; the calibration starts at its release |
+| iref | in | vdd | 50 uA reference current sourced into the pin, present whenever the IP is on |
+| cal_done, cal_err | out | vdd | calibration finished; end check failed, driver code out of range, or bias_ok held for 4096 cycles |
+| reg_sel, reg_din | in | vdd | serial register port, sampled on rising clk edges; tie low when unused |
+| reg_dout | out | vdd | register read data |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| RF supplies vrf_drv, vrf_ps, vrf_aux | 3.0 to 3.6 V |
+| bias and logic supply vdd | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| reference current iref | 50 uA |
+| clock | 10 MHz |
+| source and load | 50 ohm differential source, 50 ohm single-ended load |
+| centre frequency | 2.5 GHz, with the interstage trim set for the die |
+
+## Calibration
+
+The calibration runs once after every release of rst_n, and again when a tester writes recal. It needs the 10 MHz clock, iref and both supplies.
+
+| step | cycles | what happens |
+|---|---|---|
+| wait | 64 | counted from the release of bias_ok, which needs vrf_aux above about 2.6 V and vcas settled |
+| end checks | 8 | the comparator must read low at code 1 and high at code 63, or cal_err rises and the sequence restarts |
+| search | 24 | one bit a step from the MSB, 4 cycles a step through a two-flop synchroniser |
+| finish | 2 | half-unit cell on, driver code = power-stage code + 8, cal_done rises |
+
+cal_done therefore rises 98 cycles (9.8 us) after bias_ok is released, or after the reset release when the supplies are already up. The target is N x M x iref = 4 x 30 x 50 uA, so 6 mA in the power-stage array. When cal_done rises the replica's cascode gate is switched off, so the replica draws no current in operation. If bias_ok stays low for 4096 cycles (a missing iref, for example), cal_err is raised while the logic keeps waiting; a calibration that completes later clears it.
+
+The interstage tank trim (register 1) is set once per die at test. Code 2, the reset value, centres the interstage at typical; the benches pick the code with the most gain at 2.5 GHz, which was 1 at the cap-high corners and 3 at the cap-low corner.
+
+## Register port
+
+reg_sel, reg_din and reg_dout form a serial port synchronous to clk. With reg_sel high, a frame of 12 bits is shifted in MSB first on rising edges: a write bit, a 3-bit address and 8 data bits. doc/logic.md gives the frame timing.
+
+| address | register | access | bits | reset |
+|---|---|---|---|---|
+| 0 | control | read, write | 0 recal (self-clearing), 1 override | 0x00 |
+| 1 | trim | read, write | 1:0 interstage tank trim | 0x02 |
+| 2 | code_ps | read, write | write: override code, read: power-stage code | 0x00 |
+| 3 | code_drv | read, write | write: override code, read: driver code | 0x00 |
+| 4 | status | read | 0 cal_done, 1 cal_err, 2 bias_ok, 3 comparator | 0x00 |
+
+## Results
+
+Every figure comes from the CI run of commit 78778ea on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors; the model bench's own transistor two-tone at tt (agreement row) and the transistor two-tone at every corner in doc/twotone.md, recorded before the tank trim was built, are the evidence behind it. The worst corner is the one nearest its limit.
+
+| row | limit | typical (tt) | worst corner | from | status |
+|---|---|---|---|---|---|
+| small-signal gain at 2.5 GHz | >= 14 dB | 20.25 dB | 19.38 dB (ss_hot) | transistors | met |
+| gain of the whole circuit after on-chip calibration | >= 14 dB | 20.17 dB | 17.12 dB (ss_hot) | transistors and logic | met |
+| output P1dB | >= 12 dBm | 12.27 dBm | 7.65 dBm (ff_cold) | transistors | not met at ff_cold |
+| PAE at P1dB | >= 15 % | 17.68 % | 7.80 % (ff_cold) | transistors | not met at ff_cold |
+| two-tone IMD3 at 6 dB back-off | <= -30 dBc | -31.80 dBc | -30.23 dBc (ss_hot) | model | met |
+| model against transistor two-tone, tt | <= 3 dB | 0.07 dB | | model and transistors | met |
+| IMD3 advantage over one stage at its gm3 zero crossing (stretch) | >= 4 dB | -1.96 dB | -3.24 dB (ss_hot) | model | not met, gates nothing |
+| power-stage Iq against N x M x iref | <= 10 % | 2.11 % | 4.91 % (ff_cold) | transistors | met |
+| the same over 20 mismatch samples, tt | <= 15 % | | 12.26 % | transistors | met |
+| calibration time | <= 200 cycles | 97 | 97 (every corner) | transistors and logic | met |
+| total quiescent current, tt | <= 30 mA | 15.99 mA | | transistors, logic core in kit cells | met |
+| least Rollett K, 0.1 to 10 GHz | > 1 | 224 | 148 (ss_cold) | transistors | met |
+| largest delta, 0.1 to 10 GHz | < 1 | 0.932 | 0.940 (ss_cold) | transistors | met |
+| cascode drain peak at P1dB, vrf 3.6 V | <= 5.5 V | 5.28 V | 5.32 V (ss_hot) | transistors | met |
+| reference start-up after 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic | met |
+| logic bench failures | 0 | 0 | | RTL and bias model | met |
+| unknown outputs after reset | 0 | 0 | | RTL | met |
+| setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | | 74.82 ns (slow) | routed logic | met |
+| hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | | 0.097 ns (fast) | routed logic | met |
+| route violations | 0 | 0 | | routed logic | met |
+| power-stage array alone against N x replica current | <= 10 % | 3.60 % | 5.57 % (ff_cold) | extracted layout | met |
+
+Rows of the project's own configuration:
+
+| row | limit | typical (tt) | worst corner | from | status |
+|---|---|---|---|---|---|
+| in-band tilt, gain at 2.55 minus 2.45 GHz | -1 to 1 dB | +0.01 dB | +0.35 dB (ff_cold) | transistors | met |
+| phase at the power-stage gates up to P1dB - 3 dB | <= 1 deg | 2.72 deg | 3.50 deg (ss_cold) | transistors | not met |
+| vcas settling after the supply ramp | <= 1 us | 0.33 us | 0.51 us (ss_cold) | schematic | met |
+| Iq at -40 and 85 C with the codes of 27 C | <= 10 % | 3.20 % | 4.55 % (ff_cold) | transistors | met |
+| RF supply ramping over 100 us: cycles, Iq error, cal_err | 200, 10 %, 0 | | 97.3, 3.23 % (ff_cold), 0 | transistors and logic | met (ss_hot, ff_cold) |
+| reference 2 us late: cycles, Iq error, cal_err | 200, 10 %, 0 | 97.9, 2.14 %, 0 | 97.9 (tt), 4.92 % (ff_cold), 0 | transistors and logic | met |
+
+Codes found at the four corners: power stage 39 (tt), 41 (ss_hot), 43 (ss_cold) and 36 (ff_cold), driver 8 more, and tank trim codes 2, 1, 1 and 3. The whole-circuit gain (main) runs with the trim at its reset value of 2, so it is lower than the trimmed small-signal gain at the cap corners.
+
+## Not met, and why
+
+The list that CI prints (signoff/pending) holds these rows, with their figures:
+
+- P1dB and PAE at ff_cold. The replica-made cascode gate is 1.72 V at ff_cold against 1.93 V at tt, and both stages, which share it, compress early. A fixed gate near 2.0 to 2.1 V would serve every corner. Three attempts on the replica are recorded in doc/vcas_gen.md; none changes the shape of its spread over the corners.
+- The phase at the power-stage gates, a row of our own. The damped interstage holds it to 1.5 to 3.5 degrees up to 3 dB below P1dB, against 1 degree. A gate-capacitance compensation that works is not built (doc/rf_design.md).
+- The stretch row (IMD3 advantage) gates nothing. The amplifier's own AM-PM (about 5 degrees at 6 dB back-off) keeps its IMD3 near that of a single stage at its zero crossing (doc/model.md).
+
+## Curves
+
+Every curve is made by `make datasheet-plots` from simulation output. The gain and power curves come from the sign-off benches through `signoff sim` (extracted power stage, other blocks as schematics), the gm3 sweep from `make gm3` (schematic) and the IMD3 curve from `make imd3-curve` (model and schematic transistors).
+
+Small-signal gain against frequency at the four corners, after calibration and the tank trim search:
+
+![gain against frequency](gain_vs_freq.png)
+
+Output power, gain and PAE against available input power at 2.5 GHz, at tt and at ff_cold, the corner where P1dB is missed:
+
+![power sweep](power_sweep.png)
+
+IMD3 against total output power at tt, from the model and from the transistor two-tone (tones 2.475 and 2.525 GHz):
+
+![IMD3 against output power](imd3_vs_pout.png)
+
+gm3 of the common-source device against current density, with the bias points of both stages over codes 24 to 55. At the codes that the calibration finds (36 to 43) the power stage sits below the zero crossing and the driver above it, at every corner. At code 55, the top of the allowed range, the power stage reaches the crossing:
+
+![gm3 against current density](gm3_sweep.png)
+
+The drawn power stage with its replica at the centre of the array:
+
+![power stage layout](power_stage_layout.png)

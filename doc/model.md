@@ -1,0 +1,115 @@
+# Envelope model of the RF path
+
+model/spurcal_model.sv is a real-number SystemVerilog model of the whole amplifier at 2.5 GHz, for the chip's simulations in Icarus (`iverilog -g2012`). It works on the complex envelope of the carrier. The envelope in, x = in_i + j in_q, is passed through the amplifier's AM-AM and AM-PM at its amplitude r = |x|:
+
+    y = (A(r) / r) exp(j phi(r)) x
+
+A(r) is the output amplitude and phi(r) the phase of rf_out against the source, both read from a table and interpolated linearly in r between rows. The model has no memory, so two equal tones always give equal IM3 sidebands.
+
+For a chip simulation the whole IP is model/spurcal_ip.sv. It joins the calibration logic as drawn (rtl/cal_ctrl.sv), the bias loop of model/spurcal_bias.sv (DAC currents, replica, comparator and bias_ok, doc/logic.md) and this envelope model, which passes the envelope only once cal_done is high. Its ports are those of the top cell with the RF pins as envelopes and iref and vrf_aux as reals, plus the stages' quiescent currents iq_ps and iq_drv at the calibrated codes. tests/test_model_ip.py runs a calibration through it (6 mA in the array within 3 %, the envelope passed at the table's gain) and a missing reference (cal_err after the 4096-cycle hold, no output).
+
+## Units and table
+
+Envelopes are peak volts across 50 ohm. A tone of P watts is sqrt(2 x 50 x P) V, which at the input means the available power of the 50 ohm differential source and at the output the power into the 50 ohm load. So 0 dBm is 0.316 V and 10 dBm is 1 V at either port.
+
+The table is a text file of rows `pin_dbm pout_dbm phase_deg`, pin strictly increasing, and lines that start with `#` are comments:
+
+```
+# spurcal AM-AM and AM-PM at tt, transistors, trim code 39
+# pin_dbm pout_dbm phase_deg
+-27.000000 -5.510455 -54.659522
+-25.500000 -4.004754 -54.525480
+...
+```
+
+Below the first row the gain and phase of that row hold. Above the last row the output holds at the last row and the model counts the sample in `overrange`, which the bench treats as a failed run.
+
+| port or setting | kind | function |
+|---|---|---|
+| in_i, in_q | input real | envelope in, peak volts across 50 ohm |
+| out_i, out_q | output real | envelope out, peak volts across the 50 ohm load |
+| TABLE | parameter | path of the table file |
+| +model_table=PATH | plusarg | path of the table file, in place of TABLE |
+| MAX_ROWS | parameter | largest table, 1024 rows |
+| overrange | integer variable | samples whose amplitude passed the last row |
+
+A missing file, a line that is not three numbers, a pin that does not increase, or fewer than two rows stops the simulation with `$fatal`.
+
+model/twotone_tb.sv drives the model with two equal tones at -25 and +25 MHz of envelope offset (2.475 and 2.525 GHz), each at the available power given by `+tone_dbm`. It writes one 40 ns period in 4096 samples to `+log`, and then the over-range and sample counts. The bench takes the tones and the products at -75 and +75 MHz from that record and gives each product against its neighbouring tone.
+
+## How the bench builds the model
+
+The `model` bench (benches/model_bench.py) runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the power stage is the extracted layout, and the table is made in the run and never committed.
+
+1. A DC sweep of one power-stage CS side under its cascode (benches/gm3_sweep.sp) at twelve cascode-gate voltages from 1.5 to 2.6 V gives the gm3 zero crossing in current density, fitted by a quadratic in vcas.
+2. One ngspice run finds the codes by the trim search of the RF benches, then sweeps the amplifier's input from -27 to -3 dBm in 1.5 dB steps in a single transient. Each level is held for 5 ns and read over its last 5 carrier periods. Gain, P1dB and the phase of rf_out against the source come from this staircase, and it is written as the table.
+3. In the same run the driver is turned off (code 0), the power-stage code is set to put the array at the crossing density for the vcas that the run found, and a differential current between the driver drains, as the driver's cascodes would give, sweeps the power stage through the interstage in the same way.
+4. Icarus runs the model's two-tone with each tone 10 dB below the input P1dB, so each output tone is about 9 dB below P1dB and their total 6 dB below. imd3_dbc is the worse sideband.
+5. At tt only, a transistor two-tone at the same input level (tones 2.475 and 2.525 GHz, 24 ns of settling and one 40 ns window) gives the transistor IMD3, and agreement_db is the difference of the two worse sidebands.
+6. The zero-crossing stage's table is shifted to the amplifier's small-signal gain and P1dB and goes through the same two-tone. imd3_advantage_db is its IMD3 minus the amplifier's, so a positive figure means the amplifier is better.
+
+A failed simulation, a missing or garbled table or log, a P1dB outside the sweep, an over-range sample, or a zero-crossing bias more than 5% off its target makes the bench exit with an error and print no figure.
+
+### Staircase settling
+
+A sweep that restarts from the operating point at every level costs 24 ns of transient a level, as the power bench once did. The staircase holds each level only as long as the tanks need. The tanks lag an amplitude step with a time constant of about 0.9 ns, so in early runs a level read 3 ns after its step was 0.3 dB low, and 0.04 dB low after 5 ns. We therefore put a lead-in level one step below the first, held for 12 ns, so every recorded level follows an equal step and carries about the same lag. The lag is then a common gain and phase offset, which the model's IMD3 does not see.
+
+`make model-settle` compares the bench's staircase with reset points of 24 ns at the same source levels, read over the same 5 periods, at tt on the schematic in sign-off's ngspice settings:
+
+| input (dBm) | staircase (dBm) | reset (dBm) | staircase (deg) | reset (deg) |
+|---|---|---|---|---|
+| -27 | -5.275 | -5.243 | -31.09 | -30.97 |
+| -18 | 3.722 | 3.762 | -29.64 | -29.49 |
+| -12 | 9.622 | 9.669 | -25.60 | -25.39 |
+| -9 | 11.804 | 11.836 | -23.02 | -22.79 |
+| -6 | 12.977 | 12.993 | -20.64 | -20.41 |
+| -3 | 13.601 | 13.599 | -18.82 | -18.62 |
+
+The staircase reads 0.03 dB and 0.12 degrees low at the lowest level. Against that common offset, the gain departs by at most 0.03 dB and the phase by at most 0.11 degrees up to -6 dBm, about 1% of the 10.5 degrees of AM-PM there. In earlier runs a 4.5 ns hold gave a phase error about 1.7 times larger and a 5.5 ns hold about half of it, at 20% more CPU.
+
+## Figures
+
+Model figures come from the model bench in the CI run of commit 78778ea, with the power stage extracted (capacitance), the other blocks as transistor schematics, and the tank trim code that the trim search picked. The table and both two-tones are made in the same run. Transistor figures are the extracted power stage too.
+
+| corner | code | trim | gain (dB) | P1dB (dBm) | model IMD3 (dBc) | transistor IMD3 lower / upper (dBc) | agreement (dB) | zero-crossing density (uA/um) | zero-crossing stage IMD3 (dBc) | advantage (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 39 | 2 | 20.22 | 12.25 | -31.80 | -31.73 / -32.58 | 0.07 | 12.78 | -33.77 | -1.96 |
+| ss_hot | 41 | 1 | 19.37 | 12.44 | -30.23 | | | 14.25 | -33.46 | -3.24 |
+| ss_cold | 43 | 1 | 23.46 | 12.28 | -31.97 | | | 10.63 | -31.93 | +0.04 |
+| ff_cold | 36 | 3 | 20.93 | 8.03 | -33.53 | | | 7.70 | -29.94 | +3.59 |
+
+The IMD3 row of the specification is met at every corner, with 0.2 dB of margin at ss_hot and 1.8 dB at tt. Before the tank trim was built the bench gave -31.00 dBc at tt and -31.53 dBc at ss_hot (`signoff sim`, commit 56c95b3), so the trim, which detunes ss_hot less, has cost margin there. At ff_cold both stages compress early because vcas is only 1.72 V there ("Cascode gate generator"), so its P1dB is 8.0 dBm and its two-tone sits at a lower output, where it says little about the cancellation. The same low vcas puts the CS devices near 0.5 V of drain voltage, and their gm3 crossing falls to 7.7 uA/um, below the calibrated 10 uA/um of the power stage.
+
+The stretch row is missed. The power stage alone at its gm3 zero crossing, scaled to the same gain and P1dB, gives about the same IMD3 as the amplifier at ss_cold, 2.0 to 3.2 dB less at tt and ss_hot, and 3.6 dB more at ff_cold, where the amplifier's two-tone sits low. The amplifier's IM3 at 6 dB back-off comes mostly from its AM-PM, and the driver's bias does not move it ("RF path: tuning, damping and the IM3 budget", section "IM3 budget and the driver"). In the tables of the tt run on commit 56c95b3, before the tank trim, the amplifier's phase turns by 5.1 degrees from the lowest level to 6 dB below the input P1dB and by 7.0 degrees to 4 dB below it (the peak of the two-tone envelope), with 0.15 dB of gain expansion. The zero-crossing stage turns by 3.4 and 5.0 degrees there, with 0.15 and 0.2 dB of compression.
+
+### CPU
+
+The bench prints its CPU time by part (`cpu:` in the run's command.log):
+
+| corner | gm3 sweeps (s) | trim search and both staircases (s) | model two-tones (s) | transistor two-tone (s) | total (s) |
+|---|---|---|---|---|---|
+| tt | 1 | 269 | 0 | 94 | 364 |
+| ss_hot | 1 | 275 | 0 | | 276 |
+| ss_cold | 1 | 293 | 0 | | 294 |
+| ff_cold | 1 | 306 | 0 | | 307 |
+
+These are from the CI run of commit 0d1255d, with 8 runs sharing the 8 cores. The transistor two-tone repeats the trim search because its level follows the P1dB that the staircase gives. The two staircases hold 97 and 107 ns of transient, and the trim search now includes the tank trim's four AC points. Before the trim, on a quiet machine, the bench took 251 to 330 s.
+
+## IMD3 against output power
+
+`make imd3-curve` runs at tt on the schematic (power stage not extracted), in sign-off's ngspice settings. It builds the table as the bench does and writes build/imd3_curve/imd3_vs_pout.csv and the plot below, with the model at 1 dB steps of tone level and the transistor two-tone at four levels.
+
+![IMD3 against total output power at tt](imd3_vs_pout.png)
+
+| tone level against the bench's (dB) | total out, model (dBm) | model (dBc) | total out, transistors (dBm) | transistors lower / upper (dBc) |
+|---|---|---|---|---|
+| -6 | -0.12 | -44.54 | -0.16 | -46.03 / -43.86 |
+| -3 | 2.88 | -38.31 | 2.84 | -39.53 / -37.96 |
+| 0 | 5.85 | -33.57 | 5.83 | -34.29 / -33.51 |
+| +3 | 8.55 | -28.71 | 8.57 | -28.21 / -29.58 |
+
+At the bench's level the model and the transistors agree within 0.1 dB on the schematic, and within 2 dB of each other over the four levels. Below about -2 dBm of total output the model falls faster than a third-order slope, because most of the envelope then lies below the table's first row, where the gain is held constant. On the schematic the IMD3 at tt is 2.6 dB lower than with the extracted power stage (-33.57 against -31.00 dBc).
+
+## Planted fault
+
+tests/faults/interstage_damping_length.patch draws the interstage damping resistor 35 um long in place of 3.5 um. The resistor then has about 12 kohm, the interstage runs near its unloaded Q, and the power stage's gate capacitance turns the phase with the drive. In a copy of the project with the patch applied, `signoff sim signoff/spurcal.toml model --corner tt --samples 0` gives a gain of 25.97 dB, P1dB 12.94 dBm and a model IMD3 of -27.99 dBc, which misses the specification's -30 dBc. The transistor two-tone gives -28.16 / -29.93 dBc there, 0.17 dB from the model. At ss_hot the same copy gives -31.12 dBc, within the row, so the fault is caught at tt.
