@@ -48,7 +48,9 @@ rdin dins reg_din 100
 xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 clk rst_n iref cal_done cal_err
 + reg_sel reg_din reg_dout spurcal
 
-.tran 1n {(rf_ramp_us + iref_delay_us + 25)*1e-6} 0 5n
+* a 25 ns step limit: the step still falls to 30 ps at every clock edge,
+* and the 100 us ramp takes 22 % fewer points than with 5 ns
+.tran 1n {(rf_ramp_us + iref_delay_us + 25)*1e-6} 0 25n
 
 .control
 set num_threads=1

@@ -20,9 +20,11 @@ rclk clks clk 100
 vrst rsts 0 pwl(0 0 1.5u 0 1.5003u {vdd})
 rrst rsts rst_n 100
 
-* DC-coupled 50 ohm differential source, 5 mV per side from 12.1 us
-vsp srcp 0 dc 0 sin(0 5m 2.5g 12.1u)
-vsn srcn 0 dc 0 sin(0 -5m 2.5g 12.1u)
+* DC-coupled 50 ohm differential source, 5 mV per side from 12.11 us: the
+* tanks (time constants near 1 ns) settle for 12 ns before the gain's window,
+* the last 20 periods
+vsp srcp 0 dc 0 sin(0 5m 2.5g 12.11u)
+vsn srcn 0 dc 0 sin(0 -5m 2.5g 12.11u)
 rsp srcp rf_inp 25
 rsn srcn rf_inn 25
 rload rf_out 0 50
@@ -36,19 +38,20 @@ rdin dins reg_din 100
 xdut rf_inp rf_inn rf_out vrf_drv vrf_ps vrf_aux vdd 0 clk rst_n iref cal_done cal_err
 + reg_sel reg_din reg_dout spurcal
 
-* time-step guide for the measured window
-* ngspice takes a breakpoint at every PWL corner, which holds the step near
-* 6 ps there while the rest of the run keeps its 1 ns steps. A zero-width
-* pulse does not do this, since ngspice drops its breakpoints after the first.
-vstep step 0 pwl(0 0 12.5p 1 25p 0) r=0 td=12.12u
-rstep step 0 1meg
+* time-step guide for the measured window: a 6 GHz tone into an RC from
+* 12.12 us holds the step near 10 ps there, with no breakpoints of its own
+* (a PWL guide's corners each cut the step, to about 3 ps)
+vguide guide 0 sin(0 1 6g 12.12u)
+rguide guide guided 1k
+cguide guided 0 40f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rst_n) v(cal_done) v(cal_err) v(rf_out) v(srcp) v(srcn) i(viref) i(vvdd) i(vvdrv) i(vvps) i(vvaux) v(xdut.lp0) v(xdut.lp1) v(xdut.lp2) v(xdut.lp3) v(xdut.lp4) v(xdut.lp5)
-tran 1n 12.13u 0 10n
+* a 25 ns step limit; the step still falls to 30 ps at every clock edge
+tran 1n 12.13u 0 25n
 wrdata main.dat v(rst_n) v(cal_done) v(cal_err) v(rf_out) v(srcp) v(srcn) i(viref) i(vvdd) i(vvdrv) i(vvps) i(vvaux) v(xdut.lp0) v(xdut.lp1) v(xdut.lp2) v(xdut.lp3) v(xdut.lp4) v(xdut.lp5)
 .endc
 .end

@@ -11,7 +11,7 @@ import ratios  # noqa: E402
 import logic_current  # noqa: E402
 
 CLOCK_PERIOD = 100e-9
-TONE_START = 12.1e-6
+TONE_START = 12.11e-6
 TONE = 2.5e9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0

@@ -8,6 +8,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -56,9 +57,25 @@ bprimary xdut.ddp xdut.ddn i = {{primary}} * v(reference) * v(carrier)
 {reference}
 """
 
+# The amplifier's staircase and the zero-crossing stage's each run as two
+# halves, four ngspice runs side by side, each after its own trim search (a
+# few seconds) and each half after a lead-in level of its own, one step below
+# its first (tones.staircase). The bench then takes the time of a half, and
+# each table is the same as from one staircase within the staircase's own
+# settling, which a reset at every level matches (make model-settle).
+AMPLIFIER_ANALYSIS = """\
+save {saves}
+alterparam stair = 1
+reset
+tran 10p {stop:.6g} 0 10p
+wrdata {name}.dat {saves}
+"""
+
 # Like the trim search, the vectors that later plots share are made in the
-# constant plot first.
-ANALYSIS = """\
+# constant plot first. The cascode gate and the array's density at the trim
+# code come from an operating point with the sources at zero, the state in
+# which the amplifier's staircase starts.
+REFERENCE_ANALYSIS = """\
 setplot const
 let zvcas = 0
 let zstart = 0
@@ -66,14 +83,9 @@ let ztarget = 0
 let zfirst = 0
 let zcode = 0
 save {saves}
-alterparam stair = 1
-reset
-tran 10p {amplifier_stop:.6g} 0 10p
-wrdata amplifier.dat {saves}
-let zvcasvec = v(xdut.vcas)
-let zsupply = i(vvps)
-let zvcas = zvcasvec[0]
-let zstart = -zsupply[0] / {width}
+op
+let zvcas = v(xdut.vcas)
+let zstart = -i(vvps) / {width}
 let ztarget = {target}
 let zfirst = floor((code + 0.5) * ztarget / zstart)
 if zfirst > 63
@@ -82,7 +94,6 @@ end
 if zfirst < 1
   let zfirst = 1
 end
-alterparam stair = 0
 alterparam code_drv = 0
 alterparam code_ps = $&zfirst
 reset
@@ -101,8 +112,8 @@ end
 alterparam code_ps = $&zcode
 alterparam primary = 1
 reset
-tran 10p {reference_stop:.6g} 0 10p
-wrdata reference.dat {saves}
+tran 10p {stop:.6g} 0 10p
+wrdata {name}.dat {saves}
 echo "vcas = $&zvcas"
 echo "zero_crossing_target = $&ztarget"
 echo "zero_crossing_code = $&zcode"
@@ -180,44 +191,96 @@ def fit_crossing(vcas, crossings, tolerance=0.02):
     return a, b, c
 
 
-def staircase_rows(t, source, output, levels, ends):
-    return envelope.table_rows(levels, tones.staircase_phasors(t, source, ends),
-                               tones.staircase_phasors(t, output, ends))
+def halves(levels):
+    """The levels of a staircase cut into a lower and an upper half."""
+    levels = meas.checks.increasing("levels", levels)
+    if levels.size < 6:
+        raise meas.MeasError(f"{levels.size} levels are too few to cut into two staircases of 3")
+    cut = (levels.size + 1) // 2
+    return [levels[:cut], levels[cut:]]
+
+
+def part_phasors(record, drive, levels, ends):
+    """Source and output phasors of one half's staircase record."""
+    data = meas.read_wrdata(record)
+    if len(ends) != len(levels):
+        raise meas.MeasError(f"{record.name}: {len(ends)} level ends for {len(levels)} levels")
+    t = data["scale"]
+    return tones.staircase_phasors(t, drive(data), ends), tones.staircase_phasors(t, data["v(rf_out)"].real, ends)
+
+
+def reference_volts(level):
+    """The reference staircase's node voltage: the current amplitude that gives level in 50 ohm, in A."""
+    return envelope.volts(level) / envelope.REFERENCE_OHM
+
+
+def amplifier_drive(data):
+    return data["v(srcp)"].real - data["v(srcn)"].real
+
+
+def reference_drive(data):
+    return data["v(reference)"].real * data["v(carrier)"].real
 
 
 def transistor_sweeps(work, fit):
-    """One run at the corner: the amplifier's staircase, then the power stage alone at its gm3 zero crossing.
+    """Four runs side by side at the corner: the amplifier's staircase and the power stage alone at its gm3
+    zero crossing, each in two halves.
 
     Returns both tables' rows, the trim code, and a dictionary of the bias figures.
     """
-    amplifier, amplifier_ends = tones.staircase(LEVELS_DBM, HOLD, "amplitude")
-    reference, reference_ends = tones.staircase(REFERENCE_LEVELS_DBM, HOLD, "reference",
-                                                lambda level: envelope.volts(level) / envelope.REFERENCE_OHM)
-    sources = SOURCES.format(tone=rf_bench.TONE, amplitude=amplifier, reference=reference)
-    sources += "\n".join(tones.terminations())
     a, b, c = fit
-    analysis = ANALYSIS.format(saves=SAVES, amplifier_stop=amplifier_ends[-1], reference_stop=reference_ends[-1],
-                               width=ARRAY_WIDTH, target=f"{a:.6g} + {b:.6g} * zvcas + {c:.6g} * zvcas * zvcas")
-    work, code = rf_bench.run(rf_bench.deck(sources, analysis, "model"), "model")
-    values = meas.read_log_values(work / "model.log", ["vcas", "zero_crossing_target", "zero_crossing_code"])
-    if not GM3_VCAS[0] <= values["vcas"] <= GM3_VCAS[-1]:
-        raise meas.MeasError(f"vcas = {values['vcas']:.3f} V is outside the gm3 sweeps")
+    target = f"{a:.6g} + {b:.6g} * zvcas + {c:.6g} * zvcas * zvcas"
+    parts = {}
+    for index, levels in enumerate(halves(LEVELS_DBM)):
+        stair, ends = tones.staircase(levels, HOLD, "amplitude")
+        name = f"amplifier{index}"
+        parts[name] = (levels, ends, amplifier_drive,
+                       SOURCES.format(tone=rf_bench.TONE, amplitude=stair, reference="vreference reference 0 0"),
+                       AMPLIFIER_ANALYSIS.format(saves=SAVES, stop=ends[-1], name=name))
+    for index, levels in enumerate(halves(REFERENCE_LEVELS_DBM)):
+        stair, ends = tones.staircase(levels, HOLD, "reference", reference_volts)
+        name = f"reference{index}"
+        parts[name] = (levels, ends, reference_drive,
+                       SOURCES.format(tone=rf_bench.TONE, amplitude="vamplitude amplitude 0 0", reference=stair),
+                       REFERENCE_ANALYSIS.format(saves=SAVES, stop=ends[-1], width=ARRAY_WIDTH, target=target,
+                                                 name=name))
+    terminations = "\n".join(tones.terminations())
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        runs = {name: pool.submit(rf_bench.trimmed_run, rf_bench.deck(sources + terminations, analysis, name), name)
+                for name, (_, _, _, sources, analysis) in parts.items()}
+        results = {name: run.result() for name, run in runs.items()}
+    searches = {(code, tank) for _, code, tank in results.values()}
+    if len(searches) != 1:
+        raise meas.MeasError(f"the runs' trim searches disagree: (code, tank code) {sorted(searches)}")
+    code, tank = searches.pop()
+    print(f"tank_code = {tank}")
 
-    data = meas.read_wrdata(work / "amplifier.dat")
-    rows = staircase_rows(data["scale"], data["v(srcp)"].real - data["v(srcn)"].real, data["v(rf_out)"].real,
-                          LEVELS_DBM, amplifier_ends)
-
-    data = meas.read_wrdata(work / "reference.dat")
-    drive = data["v(reference)"].real * data["v(carrier)"].real
-    reference_rows = staircase_rows(data["scale"], drive, data["v(rf_out)"].real, REFERENCE_LEVELS_DBM,
-                                    reference_ends)
-    density = -data["i(vvps)"].real[0] / ARRAY_WIDTH
-    target = values["zero_crossing_target"]
-    if abs(density / target - 1) > BIAS_TOLERANCE:
-        raise meas.MeasError(f"the zero-crossing stage runs at {density:.3f} A/m against {target:.3f} A/m")
-    bias = {"vcas": values["vcas"], "zero_crossing_ua_um": target, "reference_bias_ua_um": density,
-            "reference_code": int(values["zero_crossing_code"])}
-    return rows, reference_rows, code, bias
+    bias = None
+    rows = {}
+    for kind in ("amplifier", "reference"):
+        names = [name for name in parts if name.startswith(kind)]
+        phasors = [part_phasors(work / f"{name}.dat", parts[name][2], parts[name][0], parts[name][1])
+                   for name in names]
+        rows[kind] = envelope.table_rows(np.concatenate([parts[name][0] for name in names]),
+                                         np.concatenate([source for source, _ in phasors]),
+                                         np.concatenate([output for _, output in phasors]))
+    for name in (name for name in parts if name.startswith("reference")):
+        values = meas.read_log_values(work / f"{name}.log", ["vcas", "zero_crossing_target", "zero_crossing_code"])
+        if not GM3_VCAS[0] <= values["vcas"] <= GM3_VCAS[-1]:
+            raise meas.MeasError(f"vcas = {values['vcas']:.3f} V is outside the gm3 sweeps")
+        density = -meas.read_wrdata(work / f"{name}.dat")["i(vvps)"].real[0] / ARRAY_WIDTH
+        target_density = values["zero_crossing_target"]
+        if abs(density / target_density - 1) > BIAS_TOLERANCE:
+            raise meas.MeasError(f"the zero-crossing stage runs at {density:.3f} A/m against "
+                                 f"{target_density:.3f} A/m in {name}")
+        part = {"vcas": values["vcas"], "zero_crossing_ua_um": target_density, "reference_bias_ua_um": density,
+                "reference_code": int(values["zero_crossing_code"])}
+        if bias is not None and (part["reference_code"] != bias["reference_code"]
+                                 or not np.isclose(part["vcas"], bias["vcas"], rtol=1e-6)
+                                 or not np.isclose(density, bias["reference_bias_ua_um"], rtol=1e-6)):
+            raise meas.MeasError(f"the halves of the zero-crossing stage are biased apart: {bias} and {part}")
+        bias = part
+    return rows["amplifier"], rows["reference"], code, bias
 
 
 def model_twotone(work, table, tone_dbm, name):
@@ -329,7 +392,6 @@ def design_corner(build, corner_name=TYPICAL):
 
 def curve(build, plot):
     """IMD3 against total output power from the model and from the transistor two-tone."""
-    from concurrent.futures import ThreadPoolExecutor
     work = design_corner(build)
     rows, _, code, _ = transistor_sweeps(work, crossing_fit(work))
     table = work / "model_table.txt"

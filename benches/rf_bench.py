@@ -157,6 +157,14 @@ def deck(sources, analysis, title=None, root=ROOT):
 
 
 def run(text, name):
+    """Run a deck that starts with both trim searches; print the tank code, return the folder and the code."""
+    work, code, tank = trimmed_run(text, name)
+    print(f"tank_code = {tank}")
+    return work, code
+
+
+def trimmed_run(text, name):
+    """Run a deck that starts with both trim searches; return its folder, the code and the tank code."""
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = work / f"{name}.sp"
     path.write_text(text)
@@ -175,8 +183,7 @@ def run(text, name):
     tank = int(values["trim_tank"])
     if not 0 <= tank <= 3:
         raise meas.MeasError(f"tank trim search ended at code {tank}")
-    print(f"tank_code = {tank}")
-    return work, code
+    return work, code, tank
 
 
 def sparam():

@@ -27,4 +27,4 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
 export OR_SEED = 1
-export NUM_CORES = 2
+export NUM_CORES = 8

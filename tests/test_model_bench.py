@@ -83,3 +83,54 @@ def test_compression_of_a_table():
     assert gain == pytest.approx(20.0, abs=0.01)
     assert p1db_out == pytest.approx(12.0 + 20 * np.log10(ratio) - 1.0, abs=0.05)
     assert p1db_in == pytest.approx(p1db_out - 19.0, abs=0.01)
+
+
+def test_halves_cut_a_staircase():
+    levels = np.arange(-27.0, -2.0, 1.5)
+    lower, upper = model_bench.halves(levels)
+    assert (lower.size, upper.size) == (9, 8)
+    assert np.concatenate([lower, upper]) == pytest.approx(levels)
+    # the upper half's lead-in, one step below its first level, is the lower half's last level
+    assert 2 * upper[0] - upper[1] == pytest.approx(lower[-1])
+    lower, upper = model_bench.halves(np.arange(-30.0, -2.0, 1.5))
+    assert (lower.size, upper.size) == (10, 9)
+
+
+def test_halves_refuse_few_or_falling_levels():
+    with pytest.raises(MeasError, match="too few"):
+        model_bench.halves(np.arange(-10.0, -3.0, 1.5))
+    with pytest.raises(MeasError):
+        model_bench.halves(np.arange(-3.0, -30.0, -1.5))
+
+
+def write_record(path, t, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([t] + [columns[name] for name in columns])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+
+
+def test_part_phasors_read_a_half(tmp_path):
+    ends = np.array([4e-9, 8e-9])
+    t = np.arange(0, 8e-9 + 1e-15, 2e-12)
+    drive = np.where(t <= 4e-9, 0.1, 0.2)
+    gain = np.where(t <= 4e-9, 10.0, 8.0)
+    lag = np.where(t <= 4e-9, 0.1, 0.3)
+    carrier = np.cos(2 * np.pi * F * t)
+    record = tmp_path / "amplifier1.dat"
+    write_record(record, t, {"v(srcp)": drive * carrier / 2, "v(srcn)": -drive * carrier / 2,
+                             "v(rf_out)": drive * gain * np.cos(2 * np.pi * F * t - lag)})
+    source, output = model_bench.part_phasors(record, model_bench.amplifier_drive, [-20.0, -17.0], ends)
+    assert np.abs(source) == pytest.approx([0.1, 0.2], rel=2e-3)
+    assert np.abs(output / source) == pytest.approx([10.0, 8.0], rel=2e-3)
+    assert np.angle(output / source) == pytest.approx([-0.1, -0.3], abs=2e-3)
+    with pytest.raises(MeasError, match="level ends"):
+        model_bench.part_phasors(record, model_bench.amplifier_drive, [-20.0, -17.0, -14.0], ends)
+
+
+def test_part_phasors_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(MeasError):
+        model_bench.part_phasors(tmp_path / "none.dat", model_bench.amplifier_drive, [-20.0], np.array([4e-9]))
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(srcp) v(srcn) v(rf_out)\n0 1 2\n1e-12 x 2 3\n")
+    with pytest.raises(MeasError):
+        model_bench.part_phasors(garbled, model_bench.amplifier_drive, [-20.0], np.array([4e-9]))

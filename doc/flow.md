@@ -15,7 +15,7 @@ The calibration controller (rtl/cal_ctrl.sv) is built with the stock OpenROAD-fl
 | fast Liberty | sky130_fd_sc_hd__ff_n40C_1v95 | the kit has no view above 1.95 V; of the two 1.95 V views its flops and clock buffers are the faster |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with margin for the difference between the flow's timing of both corners in one session and the bench's timing of one corner at a time |
 | CORE_UTILIZATION, PLACE_DENSITY | 30%, 0.6 | a 132 um square die for the block of about 600 cells |
-| OR_SEED, NUM_CORES | 1, 2 | repeatable runs on the CI machine |
+| OR_SEED, NUM_CORES | 1, 8 | repeatable runs: the routed netlist and its SPEF came out the same with 2 and with 8 threads, and 8 finish the build 32 s sooner |
 
 The SDC (flow/constraint.sdc) names only clk and finds the other ports with all_inputs and all_outputs, so a new port of the RTL is constrained without an edit. Every data input is driven by a kit buf_1 and arrives between 0 and 20 ns after the clock edge. Those inputs come from the comparator, the bias_ok gate and the tester, and none of them is launched with a known delay, so the early arrival at the edge itself makes the flow repair hold for the worst case. Every output carries 5 fF (a buf_2 input of 1.7 fF and about 30 um of route) and must be valid 20 ns before the next edge. The SDC also sets the 5% derate (late 1.05, early 0.95), so the flow repairs against the same derate as the sign-off timing.
 
@@ -37,7 +37,7 @@ Results of `python3 benches/flow.py`, the flow bench's command, after `make flow
 
 The worst hold path at the fast corner runs from the code_ps[0] register through one gate of its own next-state logic back to its D input, where the clock uncertainty of 0.25 ns takes most of the margin. The worst setup paths are the inputs, which arrive 20 ns late by constraint. No slack was negative, so nothing was changed to mend one.
 
-The routed block has 97 flops (sky130_fd_sc_hd__dfrtp), 97 delay cells inserted for hold (dlygate4sd3 and clkdlybuf4s15), 12 clock-tree buffers and inverters and 389 other logic cells (counted in 6_final.v) on a 132 um square die. One flow run took 165 s of wall time and 230 s of CPU (flow/run.sh, 2 cores), and the bench adds about 5 s. Before the register port the block had 47 flops and the flow took 111 s.
+The routed block has 97 flops (sky130_fd_sc_hd__dfrtp), 97 delay cells inserted for hold (dlygate4sd3 and clkdlybuf4s15), 12 clock-tree buffers and inverters and 389 other logic cells (counted in 6_final.v) on a 132 um square die. One flow run took 99 s of wall time and 190 s of CPU with 8 threads on an otherwise idle machine (131 s of wall time with 2 threads), and the bench adds about 5 s. Before the register port the block had 47 flops and the flow took 111 s.
 
 ## Logic supply current
 

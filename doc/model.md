@@ -42,8 +42,10 @@ model/twotone_tb.sv drives the model with two equal tones at -25 and +25 MHz of 
 The `model` bench (benches/model_bench.py) runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the power stage is the extracted layout, and the table is made in the run and never committed.
 
 1. A DC sweep of one power-stage CS side under its cascode (benches/gm3_sweep.sp) at twelve cascode-gate voltages from 1.5 to 2.6 V gives the gm3 zero crossing in current density, fitted by a quadratic in vcas.
-2. One ngspice run finds the codes by the trim search of the RF benches, then sweeps the amplifier's input from -27 to -3 dBm in 1.5 dB steps in a single transient. Each level is held for 5 ns and read over its last 5 carrier periods. Gain, P1dB and the phase of rf_out against the source come from this staircase, and it is written as the table.
-3. In the same run the driver is turned off (code 0), the power-stage code is set to put the array at the crossing density for the vcas that the run found, and a differential current between the driver drains, as the driver's cascodes would give, sweeps the power stage through the interstage in the same way.
+2. The amplifier's input is swept from -27 to -3 dBm in 1.5 dB steps as a staircase transient. Each level is held for 5 ns and read over its last 5 carrier periods. Gain, P1dB and the phase of rf_out against the source come from this staircase, and it is written as the table.
+3. For the zero-crossing stage the driver is turned off (code 0), the power-stage code is set to put the array at the crossing density for the vcas of the trim code's operating point, and a differential current between the driver drains, as the driver's cascodes would give, sweeps the power stage through the interstage in the same way, from -30 to -3 dBm.
+
+   Each staircase runs as two halves, lower and upper levels, so the bench is four ngspice runs side by side. Each run starts with the trim search of the RF benches (a few seconds), and the bench fails if the four searches disagree or the two halves of the zero-crossing stage are biased apart. Each half has its own lead-in level (section "Staircase settling"), so the upper half starts from the operating point with a step of the same size as every other level.
 4. Icarus runs the model's two-tone with each tone 10 dB below the input P1dB, so each output tone is about 9 dB below P1dB and their total 6 dB below. imd3_dbc is the worse sideband.
 5. At tt only, a transistor two-tone at the same input level (tones 2.475 and 2.525 GHz, 24 ns of settling and one 40 ns window) gives the transistor IMD3, and agreement_db is the difference of the two worse sidebands.
 6. The zero-crossing stage's table is shifted to the amplifier's small-signal gain and P1dB and goes through the same two-tone. imd3_advantage_db is its IMD3 minus the amplifier's, so a positive figure means the amplifier is better.
