@@ -80,9 +80,9 @@ Model figures come from the model bench in the CI run of commit 78778ea, with th
 | ss_cold | 43 | 1 | 23.46 | 12.28 | -31.97 | | | 10.63 | -31.93 | +0.04 |
 | ff_cold | 36 | 3 | 20.93 | 8.03 | -33.53 | | | 7.70 | -29.94 | +3.59 |
 
-The IMD3 row of the specification is met at every corner, with 0.2 dB of margin at ss_hot and 1.8 dB at tt. Before the tank trim was built the bench gave -31.00 dBc at tt and -31.53 dBc at ss_hot (`signoff sim`, commit 56c95b3), so the trim, which detunes ss_hot less, has cost margin there. At ff_cold both stages compress early because vcas is only 1.72 V there ("Cascode gate generator"), so its P1dB is 8.0 dBm and its two-tone sits at a lower output, where it says little about the cancellation. The same low vcas puts the CS devices near 0.5 V of drain voltage, and their gm3 crossing falls to 7.7 uA/um, below the calibrated 10 uA/um of the power stage.
+The IMD3 row of the specification is met at every corner, with 0.2 dB of margin at ss_hot and 1.8 dB at tt. Before the tank trim was built the bench gave -31.00 dBc at tt and -31.53 dBc at ss_hot (`signoff sim` on a state of the work before the trim, whose commit was not kept in the history), so the trim, which detunes ss_hot less, has cost margin there. At ff_cold both stages compress early because vcas is only 1.72 V there ("Cascode gate generator"), so its P1dB is 8.0 dBm and its two-tone sits at a lower output, where it says little about the cancellation. The same low vcas puts the CS devices near 0.5 V of drain voltage, and their gm3 crossing falls to 7.7 uA/um, below the calibrated 10 uA/um of the power stage.
 
-The stretch row is missed. The power stage alone at its gm3 zero crossing, scaled to the same gain and P1dB, gives about the same IMD3 as the amplifier at ss_cold, 2.0 to 3.2 dB less at tt and ss_hot, and 3.6 dB more at ff_cold, where the amplifier's two-tone sits low. The amplifier's IM3 at 6 dB back-off comes mostly from its AM-PM, and the driver's bias does not move it ("RF path: tuning, damping and the IM3 budget", section "IM3 budget and the driver"). In the tables of the tt run on commit 56c95b3, before the tank trim, the amplifier's phase turns by 5.1 degrees from the lowest level to 6 dB below the input P1dB and by 7.0 degrees to 4 dB below it (the peak of the two-tone envelope), with 0.15 dB of gain expansion. The zero-crossing stage turns by 3.4 and 5.0 degrees there, with 0.15 and 0.2 dB of compression.
+The stretch row is missed. The power stage alone at its gm3 zero crossing, scaled to the same gain and P1dB, gives about the same IMD3 as the amplifier at ss_cold, 2.0 to 3.2 dB less at tt and ss_hot, and 3.6 dB more at ff_cold, where the amplifier's two-tone sits low. The amplifier's IM3 at 6 dB back-off comes mostly from its AM-PM, and the driver's bias does not move it ("RF path: tuning, damping and the IM3 budget", section "IM3 budget and the driver"). In the tables of a tt run before the tank trim (`signoff sim`, on a commit that was not kept in the history), the amplifier's phase turns by 5.1 degrees from the lowest level to 6 dB below the input P1dB and by 7.0 degrees to 4 dB below it (the peak of the two-tone envelope), with 0.15 dB of gain expansion. The zero-crossing stage turns by 3.4 and 5.0 degrees there, with 0.15 and 0.2 dB of compression.
 
 ### CPU
 

@@ -115,7 +115,7 @@ The bench used to restart from the operating point at every level and read the l
 
 A 5 ns hold, as in the model bench, read 0.02 to 0.035 dB low in output and up to 0.07 mA short in power-stage current near P1dB, so PAE came out about 0.07 percent point low. That is inside what we accept, but 6 ns brings every figure to within 0.01 dB, 0.015 percent point and 3 mV of the reset method for 7 to 25 % more CPU, so we hold for 6 ns. The gate phase keeps a difference of about 0.03 degrees at ss_hot.
 
-Runs are `signoff sim signoff/spurcal.toml power --corner C --samples 0`, which runs vrf 3.3 V at tt and 3.0 V at ss_hot, and 3.6 V at both. The power stage is extracted (capacitance) and the other blocks are transistor schematics, trim searches included. Reset figures are from commit 3d05964, the 5 ns staircase from bb80592 and the 6 ns staircase from 6108d77:
+Runs are `signoff sim signoff/spurcal.toml power --corner C --samples 0`, which runs vrf 3.3 V at tt and 3.0 V at ss_hot, and 3.6 V at both. The power stage is extracted (capacitance) and the other blocks are transistor schematics, trim searches included. The three columns come from three states of the work whose commits were not kept in the history: the power bench with a reset at every level, then with a 5 ns staircase, then with the 6 ns staircase that it has now:
 
 | run | reset | staircase, 5 ns | staircase, 6 ns |
 |---|---|---|---|
