@@ -15,8 +15,11 @@ riref irefs 0 10meg
 ciref irefs 0 2p
 viref irefs iref 0
 
-* 10 MHz clock and reset through 100 ohm, 300 ps edges
-vclk clks 0 pulse(0 {vdd} 0.5u 300p 300p 49.7n 100n)
+* 10 MHz clock and reset through 100 ohm; 2 ns clock edges, as from a pad,
+* since after every edge ngspice restarts its step at a tenth of the edge
+* and doubles it: a half period of the wait took 15.6 time points with 300 ps
+* edges and 12.6 with 2 ns ones (bias_ok at ff_cold, RF supplies over 100 us)
+vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 48n 100n)
 rclk clks clk 100
 vrst rsts 0 pwl(0 0 1.5u 0 1.5003u {vdd})
 rrst rsts rst_n 100

@@ -14,7 +14,7 @@ import ratios  # noqa: E402
 
 CLOCK_PERIOD = 100e-9
 # middle of the deck's first rising clock edge (vclk in benches/bias_ok.sp)
-CLOCK_START = 0.5e-6 + 150e-12
+CLOCK_START = 0.5e-6 + 1e-9
 TONE = 2.5e9
 TONE_TIMER_V = 0.5
 IQ_DELAY = 0.3e-6

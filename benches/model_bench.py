@@ -57,12 +57,17 @@ bprimary xdut.ddp xdut.ddn i = {{primary}} * v(reference) * v(carrier)
 {reference}
 """
 
-# The amplifier's staircase and the zero-crossing stage's each run as two
-# halves, four ngspice runs side by side, each after its own trim search (a
-# few seconds) and each half after a lead-in level of its own, one step below
-# its first (tones.staircase). The bench then takes the time of a half, and
-# each table is the same as from one staircase within the staircase's own
-# settling, which a reset at every level matches (make model-settle).
+# The amplifier's staircase and the zero-crossing stage's run side by side,
+# each in STAIRCASE_PARTS pieces, one ngspice run a piece after its own trim
+# search (a few seconds); a piece after the first starts with a lead-in level
+# of its own, one step below its first (tones.staircase), so its table is the
+# same as from one staircase within the staircase's own settling, which a
+# reset at every level matches (make model-settle). Each ngspice run of the
+# whole circuit holds about 0.9 GB, since the kit's devices carry a model of
+# their own, and sign-off starts four corners at once, so the bench keeps one
+# run a staircase: eight runs for the four corners. Two pieces a staircase
+# cut the bench's wall time by a third for 25 % more CPU, at twice the memory.
+STAIRCASE_PARTS = 1
 AMPLIFIER_ANALYSIS = """\
 save {saves}
 alterparam stair = 1
@@ -191,17 +196,16 @@ def fit_crossing(vcas, crossings, tolerance=0.02):
     return a, b, c
 
 
-def halves(levels):
-    """The levels of a staircase cut into a lower and an upper half."""
+def pieces(levels, count=STAIRCASE_PARTS):
+    """The levels of a staircase cut into count pieces, lowest first, of at least 3 levels each."""
     levels = meas.checks.increasing("levels", levels)
-    if levels.size < 6:
-        raise meas.MeasError(f"{levels.size} levels are too few to cut into two staircases of 3")
-    cut = (levels.size + 1) // 2
-    return [levels[:cut], levels[cut:]]
+    if count < 1 or levels.size < 3 * count:
+        raise meas.MeasError(f"{levels.size} levels are too few to cut into {count} staircases of 3")
+    return np.array_split(levels, count)
 
 
 def part_phasors(record, drive, levels, ends):
-    """Source and output phasors of one half's staircase record."""
+    """Source and output phasors of one piece's staircase record."""
     data = meas.read_wrdata(record)
     if len(ends) != len(levels):
         raise meas.MeasError(f"{record.name}: {len(ends)} level ends for {len(levels)} levels")
@@ -223,21 +227,21 @@ def reference_drive(data):
 
 
 def transistor_sweeps(work, fit):
-    """Four runs side by side at the corner: the amplifier's staircase and the power stage alone at its gm3
-    zero crossing, each in two halves.
+    """Runs side by side at the corner: the amplifier's staircase and the power stage alone at its gm3 zero
+    crossing, each in STAIRCASE_PARTS pieces.
 
     Returns both tables' rows, the trim code, and a dictionary of the bias figures.
     """
     a, b, c = fit
     target = f"{a:.6g} + {b:.6g} * zvcas + {c:.6g} * zvcas * zvcas"
     parts = {}
-    for index, levels in enumerate(halves(LEVELS_DBM)):
+    for index, levels in enumerate(pieces(LEVELS_DBM)):
         stair, ends = tones.staircase(levels, HOLD, "amplitude")
         name = f"amplifier{index}"
         parts[name] = (levels, ends, amplifier_drive,
                        SOURCES.format(tone=rf_bench.TONE, amplitude=stair, reference="vreference reference 0 0"),
                        AMPLIFIER_ANALYSIS.format(saves=SAVES, stop=ends[-1], name=name))
-    for index, levels in enumerate(halves(REFERENCE_LEVELS_DBM)):
+    for index, levels in enumerate(pieces(REFERENCE_LEVELS_DBM)):
         stair, ends = tones.staircase(levels, HOLD, "reference", reference_volts)
         name = f"reference{index}"
         parts[name] = (levels, ends, reference_drive,
@@ -278,7 +282,7 @@ def transistor_sweeps(work, fit):
         if bias is not None and (part["reference_code"] != bias["reference_code"]
                                  or not np.isclose(part["vcas"], bias["vcas"], rtol=1e-6)
                                  or not np.isclose(density, bias["reference_bias_ua_um"], rtol=1e-6)):
-            raise meas.MeasError(f"the halves of the zero-crossing stage are biased apart: {bias} and {part}")
+            raise meas.MeasError(f"the pieces of the zero-crossing stage are biased apart: {bias} and {part}")
         bias = part
     return rows["amplifier"], rows["reference"], code, bias
 

@@ -85,22 +85,26 @@ def test_compression_of_a_table():
     assert p1db_in == pytest.approx(p1db_out - 19.0, abs=0.01)
 
 
-def test_halves_cut_a_staircase():
+def test_pieces_cut_a_staircase():
     levels = np.arange(-27.0, -2.0, 1.5)
-    lower, upper = model_bench.halves(levels)
+    lower, upper = model_bench.pieces(levels, 2)
     assert (lower.size, upper.size) == (9, 8)
     assert np.concatenate([lower, upper]) == pytest.approx(levels)
-    # the upper half's lead-in, one step below its first level, is the lower half's last level
+    # the upper piece's lead-in, one step below its first level, is the lower piece's last level
     assert 2 * upper[0] - upper[1] == pytest.approx(lower[-1])
-    lower, upper = model_bench.halves(np.arange(-30.0, -2.0, 1.5))
+    lower, upper = model_bench.pieces(np.arange(-30.0, -2.0, 1.5), 2)
     assert (lower.size, upper.size) == (10, 9)
+    (whole,) = model_bench.pieces(levels, 1)
+    assert whole == pytest.approx(levels)
 
 
-def test_halves_refuse_few_or_falling_levels():
+def test_pieces_refuse_few_or_falling_levels():
     with pytest.raises(MeasError, match="too few"):
-        model_bench.halves(np.arange(-10.0, -3.0, 1.5))
+        model_bench.pieces(np.arange(-10.0, -3.0, 1.5), 2)
+    with pytest.raises(MeasError, match="too few"):
+        model_bench.pieces(np.arange(-10.0, -3.0, 1.5), 0)
     with pytest.raises(MeasError):
-        model_bench.halves(np.arange(-3.0, -30.0, -1.5))
+        model_bench.pieces(np.arange(-3.0, -30.0, -1.5), 1)
 
 
 def write_record(path, t, columns):

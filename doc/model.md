@@ -45,7 +45,7 @@ The `model` bench (benches/model_bench.py) runs at its corner through $SIGNOFF_H
 2. The amplifier's input is swept from -27 to -3 dBm in 1.5 dB steps as a staircase transient. Each level is held for 5 ns and read over its last 5 carrier periods. Gain, P1dB and the phase of rf_out against the source come from this staircase, and it is written as the table.
 3. For the zero-crossing stage the driver is turned off (code 0), the power-stage code is set to put the array at the crossing density for the vcas of the trim code's operating point, and a differential current between the driver drains, as the driver's cascodes would give, sweeps the power stage through the interstage in the same way, from -30 to -3 dBm.
 
-   Each staircase runs as two halves, lower and upper levels, so the bench is four ngspice runs side by side. Each run starts with the trim search of the RF benches (a few seconds), and the bench fails if the four searches disagree or the two halves of the zero-crossing stage are biased apart. Each half has its own lead-in level (section "Staircase settling"), so the upper half starts from the operating point with a step of the same size as every other level.
+   The two staircases are two ngspice runs side by side, each starting with the trim search of the RF benches (a few seconds), and the bench fails if the two searches disagree. The bench can also cut each staircase into pieces run side by side (STAIRCASE_PARTS), each after a lead-in level of its own (section "Staircase settling"). At tt (`signoff sim`, on commit 381d566 and on the two-run bench just before it, on a quiet machine) two pieces took the staircases from about 135 to 85 s of wall time, the whole bench from 220 to 173 s, for 25 % more CPU (322 against 257 s), and moved the figures by at most 0.015 dB (IMD3 -31.796 against -31.803 dBc, P1dB 12.238 against 12.245 dBm, agreement 0.060 against 0.074 dB). But every ngspice run of the whole circuit holds 0.85 to 0.9 GB (its peak resident size), since each of the kit's devices carries a model of its own, and sign-off starts the four corners at once beside the power and S-parameter runs: 24 such runs would hold about 21 GB of the machine's 23 GB. The bench keeps one run a staircase.
 4. Icarus runs the model's two-tone with each tone 10 dB below the input P1dB, so each output tone is about 9 dB below P1dB and their total 6 dB below. imd3_dbc is the worse sideband.
 5. At tt only, a transistor two-tone at the same input level (tones 2.475 and 2.525 GHz, 24 ns of settling and one 40 ns window) gives the transistor IMD3, and agreement_db is the difference of the two worse sidebands.
 6. The zero-crossing stage's table is shifted to the amplifier's small-signal gain and P1dB and goes through the same two-tone. imd3_advantage_db is its IMD3 minus the amplifier's, so a positive figure means the amplifier is better.
