@@ -21,17 +21,17 @@ The architecture was reviewed before design work, and again after the first RF p
      - high
      - A knee-limited power stage peaks near 6 V at 3.6 V.
      - P1dB is set by a current limit that does not move with vrf.
-     - power at vrf 3.6 V in the CI run of commit 78778ea: 5.28 V at tt and at most 5.32 V (ss_hot), with vcas from the replica of R14. Met.
+     - power at vrf 3.6 V in the CI run of commit 797a09b: 5.28 V at tt and at most 5.32 V (ss_hot), with vcas from the replica of R14. Met.
    * - R3
      - high
      - A self-biased DAC unit spreads the code too wide over corners.
      - The DAC unit is a copy of iref, and the code must stay between 24 and 55.
-     - main in the CI run of commit 78778ea: codes 39 (tt), 41 (ss_hot), 43 (ss_cold) and 36 (ff_cold), all inside 24 to 55, with Iq errors of 0.71 to 4.91 %. Met.
+     - main in the CI run of commit 797a09b: codes 39 (tt), 41 (ss_hot), 43 (ss_cold) and 36 (ff_cold), all inside 24 to 55, with Iq errors of 0.71 to 4.91 %. Met.
    * - R4
      - medium
      - A fixed offset moves the driver's gm3 margin with the code.
      - k_d and OFFSET are set from gm3 sweeps at the code extremes.
-     - ``make gm3`` at tt, ss_cold and ff_cold (doc/gm3_sweep.png): the driver is above the zero crossing at codes 24, 32 and 55, and the power stage below it at 24 and 32 but at it at 55. The model's IMD3 in the CI run of commit 78778ea: -31.80 (tt), -30.23 (ss_hot), -31.97 (ss_cold) and -33.53 dBc (ff_cold). Met, with 0.2 dB of margin at ss_hot.
+     - ``make gm3`` at tt, ss_cold and ff_cold (doc/gm3_sweep.png): the driver is above the zero crossing at codes 24, 32 and 55, and the power stage below it at 24 and 32 but at it at 55. The model's IMD3 in the CI run of commit 797a09b: -31.80 (tt), -30.23 (ss_hot), -31.97 (ss_cold) and -33.53 dBc (ff_cold). Met, with 0.2 dB of margin at ss_hot.
    * - R5
      - medium
      - A truncating search and a doubly stated target.
@@ -46,22 +46,22 @@ The architecture was reviewed before design work, and again after the first RF p
      - medium
      - A 16-cycle wait and no end checks.
      - 64-cycle wait, end checks at codes 1 and 63, 98 cycles in all.
-     - main: 97 cycles from reset release to cal_done at every corner. The logic bench (doc/logic.md) covers the typical case, both code extremes, a missing iref, a late RF supply, a slow reference, a reset during the search and the register port, with 0 failures and 0 unknown outputs after reset in the CI run of commit 78778ea. Met.
+     - main: 97.02 cycles from reset release to cal_done at every corner. The logic bench (doc/logic.md) covers the typical case, both code extremes, a missing iref, a late RF supply, a slow reference, a reset during the search and the register port, with 0 failures and 0 unknown outputs after reset in the CI run of commit 797a09b. Met.
    * - R8
      - medium
      - PAE is worst at ff_cold and 3.6 V.
      - 13.5 dBm target, least driver current, replica off after calibration.
-     - power in the CI run of commit 78778ea: 17.68 % at tt and 19.14 % at ss_hot, but 7.80 % at ff_cold, where both stages compress early (R14). Not met, pending.
+     - power in the CI run of commit 797a09b: 17.68 % at tt and 19.14 % at ss_hot, but 7.80 % at ff_cold, where both stages compress early (R14). Not met, pending.
    * - R9
      - medium
      - Replica and mirror too small for 15 % over mismatch.
      - 150 um replica, 25 um2 mirror output, 10 um2 bias devices.
-     - iq_mismatch at tt: 0.07 to 6.47 % over 20 samples. Met. The slow-cold mismatch crossing run has not been run.
+     - iq_mismatch at tt in the CI run of commit 797a09b: 0.23 to 12.26 % over 20 samples. Met. The slow-cold mismatch crossing run has not been run.
    * - R10
      - medium
      - Gate-level logic in main would multiply CI time.
      - d_cosim logic in main, operating-point trim search in the RF benches.
-     - main keeps the logic as d_cosim; only its nominal run at tt adds a 30-cycle run of the routed logic in kit cells for the supply current. The whole of CI took 1822 s of wall time on 8 cores in the CI run of commit 78778ea, of which the spec check of spurcal took 1173 s and its fault runs 498 s. See R25.
+     - main keeps the logic as d_cosim; only its nominal run at tt adds a 30-cycle run of the routed logic in kit cells for the supply current. The whole of CI took 1155 s of wall time on 8 cores in the CI run of commit 797a09b, of which the spec check of spurcal took 717 s and its fault runs 324 s. See R25.
    * - R11
      - critical
      - The replica-off switch pulls vcas through 55 kohm to vss, so both stages turn off when calibration ends.
@@ -76,17 +76,17 @@ The architecture was reviewed before design work, and again after the first RF p
      - high
      - The gain peaked at 2.55 GHz, so the two IM3 sidebands of a 50 MHz two-tone differed by 6 dB.
      - Both tanks centred with the device capacitances; sparam prints the in-band tilt as the row tilt of our own.
-     - sparam on the extracted power stage with the tank trim (R18, R24): tilt +0.01 (tt), -0.00 (ss_hot), -0.06 (ss_cold) and +0.35 dB (ff_cold) in the CI run of commit 78778ea. Met.
+     - sparam on the extracted power stage with the tank trim (R18, R24): tilt +0.01 (tt), -0.00 (ss_hot), -0.06 (ss_cold) and +0.35 dB (ff_cold) in the CI run of commit 797a09b. Met.
    * - R14
      - high
      - The stage compressed at a current that vcas did not set, so the drain peak followed vrf (5.63 V at tt and 3.6 V).
      - vcas from a replica of one array side at its compression density, fed by a copy of iref (vcas_gen).
-     - power at every corner, with vrf 3.6 V for the drain peak, in the CI run of commit 78778ea: the drain peak is met at every corner (at most 5.32 V), and P1dB is 12.27 to 12.47 dBm at tt and the ss corners, but 7.65 dBm at ff_cold, where the replica's vcas is 1.72 V. Three attempts are recorded in doc/vcas_gen.md. Open, pending.
+     - power at every corner, with vrf 3.6 V for the drain peak, in the CI run of commit 797a09b: the drain peak is met at every corner (at most 5.32 V), and P1dB is 12.27 to 12.47 dBm at tt and the ss corners, but 7.65 dBm at ff_cold, where the replica's vcas is 1.72 V. Three attempts are recorded in doc/vcas_gen.md. Open, pending.
    * - R15
      - high
      - The complementary balance moved with the corner at fixed bias currents.
      - Both stages at their planned currents (R19 and calibration), then the movement found per stage and fixed in the circuit.
-     - ``make twotone`` records the transistor two-tone at each corner (doc/twotone.md), and doc/rf_design.md has the per-stage AM-AM and AM-PM. The model's IMD3 meets -30 dBc at every corner in the CI run of commit 78778ea, but only by 0.2 dB at ss_hot, and the stretch row (advantage over one stage at its zero crossing) is -3.2 to +3.6 dB against 4 dB, so the balance is held by little. Partly met.
+     - ``make twotone`` records the transistor two-tone at each corner (doc/twotone.md), and doc/rf_design.md has the per-stage AM-AM and AM-PM. The model's IMD3 meets -30 dBc at every corner in the CI run of commit 797a09b, but only by 0.2 dB at ss_hot, and the stretch row (advantage over one stage at its zero crossing) is -3.2 to +3.6 dB against 4 dB, so the balance is held by little. Partly met.
    * - R16
      - medium
      - A late RF supply let the end checks pass and the search settle high with no cal_err.
@@ -101,12 +101,12 @@ The architecture was reviewed before design work, and again after the first RF p
      - high
      - The MIM corners move the gain peak by about 5 %, and the tilt reached 0.5 dB per 10 MHz.
      - The crossing runs decide between a 2-bit switched MIM trim per tank and a lower loaded Q.
-     - Lower Q in one or both tanks (three attempts, doc/rf_design.md) only reached plus or minus 1.4 dB of tilt, so the switched trim was chosen and built: two bits on the interstage (circuits/tank_trim.spice), set through the register port, picked by the trim search in every RF bench. sparam in the CI run of commit 78778ea: trim codes 2, 1, 1 and 3, tilt within 0.35 dB. Met.
+     - Lower Q in one or both tanks (three attempts, doc/rf_design.md) only reached plus or minus 1.4 dB of tilt, so the switched trim was chosen and built: two bits on the interstage (circuits/tank_trim.spice), set through the register port, picked by the trim search in every RF bench. sparam in the CI run of commit 797a09b: trim codes 2, 1, 1 and 3, tilt within 0.35 dB. Met.
    * - R19
      - high
      - Diode bias devices at 0.75 V of Vds against the array's 0.98 V made a part calibrated at 27 C run 13 % high at -40 C.
      - Each bias device is cascoded from vcas, with a native follower loop driving the CS gate.
-     - The iq_temp bench (row iq_temperature of our own): the worse of -40 and 85 C is within 1.19 to 7.33 % of the target with the 27 C codes held (doc/bias_dev.md). ``make bias-dev``: phase margin 83.5 to 113.2 degrees. Met.
+     - The iq_temp bench (row iq_temperature of our own): the worse of -40 and 85 C is within 2.94 to 4.55 % of the target with the 27 C codes held in the CI run of commit 797a09b (doc/bias_dev.md). ``make bias-dev``: phase margin 83.5 to 113.2 degrees. Met.
    * - R20
      - medium
      - With the detector holding the SAR, main's fixed tone time fell before cal_done and the case gave no figure.
@@ -116,12 +116,12 @@ The architecture was reviewed before design work, and again after the first RF p
      - critical
      - The driver took no part in the cancellation; IMD3 at tt stayed at -29.4 and -27.0 dBc whatever the driver current.
      - An IM3 budget sets the split of gain and the bias points, so the driver's third-order term counts at 6 dB back-off.
-     - doc/rf_design.md: with the damped interstage the worse sideband at tt moves only from -31.17 to -30.45 dBc as the driver code offset goes from 0 to 16. The model bench in the CI run of commit 78778ea gives -31.80 dBc at tt (transistor two-tone -31.73 dBc, agreement 0.07 dB). The driver's term is still small, so this stays open.
+     - doc/rf_design.md: with the damped interstage the worse sideband at tt moves only from -31.17 to -30.45 dBc as the driver code offset goes from 0 to 16. The model bench in the CI run of commit 797a09b gives -31.80 dBc at tt (transistor two-tone -31.73 dBc, agreement 0.07 dB). The driver's term is still small, so this stays open.
    * - R22
      - critical
      - AM-PM at the interstage set IMD3; the phase at the power-stage gates moved by about 9 degrees up to 3 dB below P1dB.
      - A lower loaded Q and a compensated gate capacitance, and the phase printed as the row gate_phase of our own.
-     - The 1.2 kohm damping resistor across the gates brings the phase to 2.72 degrees at tt and 1.49 to 3.50 degrees over the corners in the CI run of commit 78778ea (doc/rf_design.md). A pfet compensation biased from vdd gave no change and is not in the circuit. Open, pending.
+     - The 1.2 kohm damping resistor across the gates brings the phase to 2.72 degrees at tt and 1.49 to 3.50 degrees over the corners in the CI run of commit 797a09b (doc/rf_design.md). A pfet compensation biased from vdd gave no change and is not in the circuit. Open, pending.
    * - R23
      - high
      - Once vcas_ok joined bias_ok, a missing iref held the SAR in its wait for good, so neither cal_done nor cal_err rose and a tester could not tell a missing reference from a slow start.
@@ -134,9 +134,9 @@ The architecture was reviewed before design work, and again after the first RF p
      - sparam at every corner with the trim search (doc/rf_design.md, section Tank trim): tilt within 0.35 dB. Met.
    * - R25
      - medium
-     - The model bench and the logic core's current would have taken CI past 30 minutes: a power sweep restarted from the operating point at each of 19 levels (about 480 s a run, 8 runs), and a transistor-level calibration of the routed logic took 1163 s.
-     - The power sweep is one staircase transient (6 ns a level, within 0.01 dB of the reset method, doc/rf_design.md section Power sweep). The logic reaches its done state through the register port's override in 20 cycles, and only main's nominal run at tt simulates it.
-     - CI took 2802 s on commit 3bd2e23 (with other simulations sharing the machine), 1992 s on commit 0d1255d (where the DAC fault was not yet caught) and 1822 s (30.4 minutes) on commit 78778ea, just over the 30 minutes that CI aims at. The spec check's tail is the two bias_ok runs with the RF supplies ramping over 100 us (about 500 s each), which start only after main's 20 mismatch samples, and the model fault reruns the model bench at four corners two at a time. Not met.
+     - The model bench and the logic core's current would have taken CI past 30 minutes: a power sweep restarted from the operating point at each of 19 levels (about 480 s a run, 8 runs), and a transistor-level calibration of the routed logic took 1163 s. Later the whole of CI still took 1798 to 1822 s: sign-off starts runs in the order of their rows, the specification's first, so the two bias_ok runs with the RF supplies ramping over 100 us (about 500 s each) started about 740 s into the spec check and ran alone at its end.
+     - The power sweep is one staircase transient (6 ns a level, within 0.01 dB of the reset method, doc/rf_design.md section Power sweep). The logic reaches its done state through the register port's override in 20 cycles, and only main's nominal run at tt simulates it. Then (doc/failures/ci_wall_time.md): KLU in every sign-off simulation, 2 ns clock edges and a 25 ns step limit in main and bias_ok, main's tone window guided at 10 ps in place of 3 ps, the bias_ok rows first of the project's own, the model bench's two staircases side by side, and the flow on 8 threads.
+     - CI took 1822 s on an earlier commit that was not kept in the history, 1798 s on commit 381d566 and 1155 s (19.3 minutes) on commit 797a09b, with the spec check of spurcal at 717 s, its fault runs at 324 s and the RF-ramp runs at 225 s of CPU (ss_hot, alone) against 528 s before. Met.
    * - late RF supply
      - high
      - With reset released before the RF supply is up, the end checks can pass while the replica's mirror lacks headroom, and the search settles high.

@@ -4,12 +4,12 @@ spurcal is a self-calibrating 2.5 GHz differential PA driver for SKY130. A drive
 
 ## Results
 
-Every figure comes from the CI run of commit 78778ea on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors; the model bench's own transistor two-tone at tt (agreement row) and the transistor two-tone at every corner in doc/twotone.md, recorded before the tank trim was built, are the evidence behind it. doc/datasheet.md has the same table with the pins, the timing and the curves. The worst corner is the one nearest its limit.
+Every figure comes from the CI run of commit 797a09b on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors; the model bench's own transistor two-tone at tt (agreement row) and the transistor two-tone at every corner in doc/twotone.md, recorded before the tank trim was built, are the evidence behind it. doc/datasheet.md has the same table with the pins, the timing and the curves. The worst corner is the one nearest its limit.
 
 | row | limit | typical (tt) | worst corner | from | status |
 |---|---|---|---|---|---|
 | small-signal gain at 2.5 GHz | >= 14 dB | 20.25 dB | 19.38 dB (ss_hot) | transistors | met |
-| gain of the whole circuit after on-chip calibration | >= 14 dB | 20.17 dB | 17.12 dB (ss_hot) | transistors and logic | met |
+| gain of the whole circuit after on-chip calibration | >= 14 dB | 20.25 dB | 17.08 dB (ss_hot) | transistors and logic | met |
 | output P1dB | >= 12 dBm | 12.27 dBm | 7.65 dBm (ff_cold) | transistors | not met at ff_cold |
 | PAE at P1dB | >= 15 % | 17.68 % | 7.80 % (ff_cold) | transistors | not met at ff_cold |
 | two-tone IMD3 at 6 dB back-off | <= -30 dBc | -31.80 dBc | -30.23 dBc (ss_hot) | model | met |
@@ -17,7 +17,7 @@ Every figure comes from the CI run of commit 78778ea on a clean clone (`signoff 
 | IMD3 advantage over one stage at its gm3 zero crossing (stretch) | >= 4 dB | -1.96 dB | -3.24 dB (ss_hot) | model | not met, gates nothing |
 | power-stage Iq against N x M x iref | <= 10 % | 2.11 % | 4.91 % (ff_cold) | transistors | met |
 | the same over 20 mismatch samples, tt | <= 15 % | | 12.26 % | transistors | met |
-| calibration time | <= 200 cycles | 97 | 97 (every corner) | transistors and logic | met |
+| calibration time | <= 200 cycles | 97.02 | 97.02 (every corner) | transistors and logic | met |
 | total quiescent current, tt | <= 30 mA | 15.99 mA | | transistors, logic core in kit cells | met |
 | least Rollett K, 0.1 to 10 GHz | > 1 | 224 | 148 (ss_cold) | transistors | met |
 | largest delta, 0.1 to 10 GHz | < 1 | 0.932 | 0.940 (ss_cold) | transistors | met |
@@ -49,7 +49,6 @@ The list that CI prints (signoff/pending) holds these rows, with their figures:
 
 - P1dB and PAE at ff_cold. The replica-made cascode gate is 1.72 V at ff_cold against 1.93 V at tt, and both stages, which share it, compress early. A fixed gate near 2.0 to 2.1 V would serve every corner. Three attempts on the replica are recorded in doc/vcas_gen.md; none changes the shape of its spread over the corners.
 - The phase at the power-stage gates, a row of our own. The damped interstage holds it to 1.5 to 3.5 degrees up to 3 dB below P1dB, against 1 degree. A gate-capacitance compensation that works is not built (doc/rf_design.md).
-- CI itself took 1822 s (30.4 minutes) of wall time on 8 cores, just over the 30 minutes that it aims at. The tail of the spec check is the two bias_ok runs with the RF supplies ramping over 100 us (about 500 s each), which start after main's 20 mismatch samples, and the model fault reruns the model bench at four corners (doc/design_review.rst, R25).
 - The stretch row (IMD3 advantage) gates nothing. The amplifier's own AM-PM (about 5 degrees at 6 dB back-off) keeps its IMD3 near that of a single stage at its zero crossing (doc/model.md).
 
 ## Design records
@@ -86,7 +85,7 @@ make        # the main job: calibration and a small tone at the typical corner
 make test   # the tests
 ```
 
-Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, KLayout's Python module (PYTHON_EXE), Magic and netgen, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and OpenSTA, the SKY130 PDK under PDK_ROOT, python3 with numpy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. `make` builds the logic for d_cosim, the layout of the power stage and the routed logic (`make flow`), then runs the main bench at tt, which takes about 12 minutes of CPU because it also simulates the routed logic in kit cells for its supply current. CI (.ci/run) installs the packages, builds from source, runs `signoff run` on each configuration in signoff/ and then `make test`. `make datasheet-plots`, `make gm3` and `make imd3-curve` also need matplotlib.
+Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, KLayout's Python module (PYTHON_EXE), Magic and netgen, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and OpenSTA, the SKY130 PDK under PDK_ROOT, python3 with numpy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. `make` builds the logic for d_cosim, the layout of the power stage and the routed logic (`make flow`), then runs the main bench at tt, which takes about 8 minutes of CPU because it also simulates the routed logic in kit cells for its supply current. CI (.ci/run) installs the packages, builds from source, runs `signoff run` on each configuration in signoff/ and then `make test`; on commit 797a09b it took 1155 s of wall time on the 8-core machine, of which the spec check of spurcal took 717 s and its fault runs 324 s. `make datasheet-plots`, `make gm3` and `make imd3-curve` also need matplotlib.
 
 ## Calibration
 

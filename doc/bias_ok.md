@@ -76,7 +76,7 @@ In the runs above, made with vcas_ok tied high, the late-reference case tested l
 
 ## Cost in CI
 
-A run with the 100 us ramp takes 333 to 406 s of CPU, about 2.5 times main, and the late-reference run 75 to 121 s. All eight runs would add about 1900 core-seconds to CI, which the architecture budgets at about 10,000. The late-reference rows therefore run at every corner, and the ramp rows only at ss_hot and ff_cold, with that reason in the configuration. ss_hot has the trip point nearest the lowest RF supply (0.11 V below 3.0 V) and ff_cold the lowest trip point against the mirror's headroom. The tt and ss_cold figures above stay here as the record of the runs left out of CI.
+A run with the 100 us ramp takes 333 to 406 s of CPU, about 2.5 times main, and the late-reference run 75 to 121 s. All eight runs would add about 1900 core-seconds to CI, which the architecture budgets at about 10,000. The late-reference rows therefore run at every corner, and the ramp rows only at ss_hot and ff_cold, with that reason in the configuration. ss_hot has the trip point nearest the lowest RF supply (0.11 V below 3.0 V) and ff_cold the lowest trip point against the mirror's headroom. The tt and ss_cold figures above stay here as the record of the runs left out of CI. Since then KLU, 2 ns clock edges and a 25 ns step limit (doc/failures/ci_wall_time.md) brought the ramp run to 225 s of CPU at ss_hot and 232 s at ff_cold, and the late-reference run to about 80 s, each alone on the machine with `signoff sim`, on the extracted power stage, with the same codes and Iq errors.
 
 ## A dip between clock edges
 

@@ -85,12 +85,12 @@ reg_sel, reg_din and reg_dout form a serial port synchronous to clk. With reg_se
 
 ## Results
 
-Every figure comes from the CI run of commit 78778ea on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors; the model bench's own transistor two-tone at tt (agreement row) and the transistor two-tone at every corner in doc/twotone.md, recorded before the tank trim was built, are the evidence behind it. The worst corner is the one nearest its limit.
+Every figure comes from the CI run of commit 797a09b on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors; the model bench's own transistor two-tone at tt (agreement row) and the transistor two-tone at every corner in doc/twotone.md, recorded before the tank trim was built, are the evidence behind it. The worst corner is the one nearest its limit.
 
 | row | limit | typical (tt) | worst corner | from | status |
 |---|---|---|---|---|---|
 | small-signal gain at 2.5 GHz | >= 14 dB | 20.25 dB | 19.38 dB (ss_hot) | transistors | met |
-| gain of the whole circuit after on-chip calibration | >= 14 dB | 20.17 dB | 17.12 dB (ss_hot) | transistors and logic | met |
+| gain of the whole circuit after on-chip calibration | >= 14 dB | 20.25 dB | 17.08 dB (ss_hot) | transistors and logic | met |
 | output P1dB | >= 12 dBm | 12.27 dBm | 7.65 dBm (ff_cold) | transistors | not met at ff_cold |
 | PAE at P1dB | >= 15 % | 17.68 % | 7.80 % (ff_cold) | transistors | not met at ff_cold |
 | two-tone IMD3 at 6 dB back-off | <= -30 dBc | -31.80 dBc | -30.23 dBc (ss_hot) | model | met |
@@ -98,7 +98,7 @@ Every figure comes from the CI run of commit 78778ea on a clean clone (`signoff 
 | IMD3 advantage over one stage at its gm3 zero crossing (stretch) | >= 4 dB | -1.96 dB | -3.24 dB (ss_hot) | model | not met, gates nothing |
 | power-stage Iq against N x M x iref | <= 10 % | 2.11 % | 4.91 % (ff_cold) | transistors | met |
 | the same over 20 mismatch samples, tt | <= 15 % | | 12.26 % | transistors | met |
-| calibration time | <= 200 cycles | 97 | 97 (every corner) | transistors and logic | met |
+| calibration time | <= 200 cycles | 97.02 | 97.02 (every corner) | transistors and logic | met |
 | total quiescent current, tt | <= 30 mA | 15.99 mA | | transistors, logic core in kit cells | met |
 | least Rollett K, 0.1 to 10 GHz | > 1 | 224 | 148 (ss_cold) | transistors | met |
 | largest delta, 0.1 to 10 GHz | < 1 | 0.932 | 0.940 (ss_cold) | transistors | met |

@@ -71,7 +71,7 @@ The staircase reads 0.03 dB and 0.12 degrees low at the lowest level. Against th
 
 ## Figures
 
-Model figures come from the model bench in the CI run of commit 78778ea, with the power stage extracted (capacitance), the other blocks as transistor schematics, and the tank trim code that the trim search picked. The table and both two-tones are made in the same run. Transistor figures are the extracted power stage too.
+Model figures come from the model bench in the CI run of commit 797a09b, with the power stage extracted (capacitance), the other blocks as transistor schematics, and the tank trim code that the trim search picked. The table and both two-tones are made in the same run. Transistor figures are the extracted power stage too.
 
 | corner | code | trim | gain (dB) | P1dB (dBm) | model IMD3 (dBc) | transistor IMD3 lower / upper (dBc) | agreement (dB) | zero-crossing density (uA/um) | zero-crossing stage IMD3 (dBc) | advantage (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -88,14 +88,14 @@ The stretch row is missed. The power stage alone at its gm3 zero crossing, scale
 
 The bench prints its CPU time by part (`cpu:` in the run's command.log):
 
-| corner | gm3 sweeps (s) | trim search and both staircases (s) | model two-tones (s) | transistor two-tone (s) | total (s) |
-|---|---|---|---|---|---|
-| tt | 1 | 269 | 0 | 94 | 364 |
-| ss_hot | 1 | 275 | 0 | | 276 |
-| ss_cold | 1 | 293 | 0 | | 294 |
-| ff_cold | 1 | 306 | 0 | | 307 |
+| corner | gm3 sweeps (s) | trim search and both staircases (s) | model two-tones (s) | transistor two-tone (s) | total (s) | wall time (s) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 233 | 0 | 82 | 316 | 267 |
+| ss_hot | 1 | 226 | 0 | | 227 | 168 |
+| ss_cold | 1 | 241 | 0 | | 242 | 194 |
+| ff_cold | 1 | 257 | 0 | | 258 | 188 |
 
-These are from the CI run of commit 0d1255d, with 8 runs sharing the 8 cores. The transistor two-tone repeats the trim search because its level follows the P1dB that the staircase gives. The two staircases hold 97 and 107 ns of transient, and the trim search now includes the tank trim's four AC points. Before the trim, on a quiet machine, the bench took 251 to 330 s.
+These are from the CI run of commit 797a09b, where the four corners ran at once beside the other benches on the 8 cores and every simulation used KLU. The CPU column sums the two staircase runs, which run side by side, so the wall time is about half of it plus the two-tone. The transistor two-tone repeats the trim search because its level follows the P1dB that the staircase gives. The two staircases hold 97 and 107 ns of transient. In the CI run of an earlier commit, before KLU and with one run for both staircases, the bench took 276 to 364 s of CPU and as much wall time.
 
 ## IMD3 against output power
 
