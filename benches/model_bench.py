@@ -66,7 +66,8 @@ bprimary xdut.ddp xdut.ddn i = {{primary}} * v(reference) * v(carrier)
 # whole circuit holds about 0.9 GB, since the kit's devices carry a model of
 # their own, and sign-off starts four corners at once, so the bench keeps one
 # run a staircase: eight runs for the four corners. Two pieces a staircase
-# cut the bench's wall time by a third for 25 % more CPU, at twice the memory.
+# cut the staircases' wall time by a third at tt (doc/model.md) for 25 % more
+# CPU, at twice the memory.
 STAIRCASE_PARTS = 1
 AMPLIFIER_ANALYSIS = """\
 save {saves}
