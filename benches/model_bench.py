@@ -148,16 +148,6 @@ class Clock:
         return ", ".join(f"{part} {seconds:.0f} s" for part, seconds in self.parts.items())
 
 
-def ngspice(work, name, text):
-    deck = work / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-        raise meas.MeasError(f"ngspice failed on {deck}, see {name}.log")
-    return result.stdout
-
-
 def crossing_fit(work):
     """gm3 zero crossing of one power-stage CS side under its cascode against the cascode gate.
 
@@ -174,7 +164,7 @@ def crossing_fit(work):
         steps += [f"alterparam vcas = {vcas:.3f}", "reset", "dc vg 0.2 1.2 0.5m", "let id = i(vmeas)",
                   "let vds = v(d)", f"wrdata gm3_{index}.dat id vds"]
     steps += ["let w_cs = @m.xcs.msky130_fd_pr__nfet_01v8[w]", 'echo "w_cs = $&w_cs"']
-    output = ngspice(work, "gm3_sweep", netlist + ".control\n" + "\n".join(steps) + "\n.endc\n.end\n")
+    output = rf_bench.ngspice(work, "gm3_sweep", netlist + ".control\n" + "\n".join(steps) + "\n.endc\n.end\n")
     width = meas.parse_log_values(output, ["w_cs"])["w_cs"]
     crossings = []
     for index in range(GM3_VCAS.size):
@@ -316,7 +306,8 @@ def envelope_figures(log):
 def transistor_twotone(tone_dbm, name="twotone"):
     """The transistor two-tone at tone_dbm per tone: (lower, upper) IMD3 in dBc and the total output in dBm."""
     analysis = tones.twotone_analysis(tone_dbm, "v(rf_out)", f"{name}.dat")
-    work, _ = rf_bench.run(rf_bench.deck(tones.sources([tones.LOWER, tones.UPPER]), analysis, name), name)
+    # the amplifier's staircase has printed the tank code already
+    work, _, _ = rf_bench.trimmed_run(rf_bench.deck(tones.sources([tones.LOWER, tones.UPPER]), analysis, name), name)
     data = meas.read_wrdata(work / f"{name}.dat")
     products = tones.twotone_products(data["scale"], data["v(rf_out)"].real)
     lower, upper = envelope.imd3_dbc(*products)

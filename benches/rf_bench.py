@@ -163,16 +163,25 @@ def run(text, name):
     return work, code
 
 
-def trimmed_run(text, name):
-    """Run a deck that starts with both trim searches; return its folder, the code and the tank code."""
-    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+def ngspice(work, name, text):
+    """Write text as work/name.sp, run it in work, keep its output as name.log and return it.
+
+    A non-zero exit or an error line fails.
+    """
     path = work / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True)
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
         raise meas.MeasError(f"ngspice failed on {path}, see {name}.log")
-    values = meas.parse_log_values(result.stdout, ["trim_cmp_code1", "trim_cmp_code63", "trim_code_ps", "trim_tank"])
+    return result.stdout
+
+
+def trimmed_run(text, name):
+    """Run a deck that starts with both trim searches; return its folder, the code and the tank code."""
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    output = ngspice(work, name, text)
+    values = meas.parse_log_values(output, ["trim_cmp_code1", "trim_cmp_code63", "trim_code_ps", "trim_tank"])
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     if not values["trim_cmp_code1"] < threshold < values["trim_cmp_code63"]:
         raise meas.MeasError(f"end checks failed: the comparator reads {values['trim_cmp_code1']:.3f} V "
