@@ -26,21 +26,23 @@ kinn lin lsn 0.665
 * moves the phase less, and the driver works into a lower impedance.
 xrdamp gp gn vss sky130_fd_pr__res_high_po w=2 l=3.5 $ about 1.2 kohm
 
-* interstage tuning, with the driver drains and the power-stage gates
+* interstage tuning, with the driver drains
+* The power-stage gates need no MIM of their own: the 440 um arrays and the
+* tank trim's code 2 tune that winding at tt.
 xcip drvp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcin drvn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xcsp gp vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * power-stage bias to the interstage centre tap, RC low-pass
 xrct vbps vgct vss sky130_fd_pr__res_high_po_0p35 l=10
 xcct vgct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* output balun, 7.1 nH differential primary to 1.5 nH secondary into 50 ohm
-lop psp nop 1.868n
-rop nop vrf_ps 5.58
-lon vrf_ps non 1.868n
-ron non psn 5.58
+* output balun, 4.8 nH differential primary to 1.5 nH secondary into 50 ohm
+* The primary sees about 160 ohm drain to drain at 2.5 GHz, so 13 dBm needs
+* about 1.5 V a side and the 5.5 V drain peak at 3.6 V leaves room.
+lop psp nop 1.270n
+rop nop vrf_ps 3.79
+lon vrf_ps non 1.270n
+ron non psn 3.79
 los rf_out nos 1.5n
 ros nos vss 2.36
 kopn lop lon 0.9
@@ -48,7 +50,7 @@ kops lop los 0.682
 kons lon los 0.682
 
 * balun tuning
-xcop psp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcon psn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcop psp vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xcon psn vss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 xcos rf_out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends passives

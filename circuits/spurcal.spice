@@ -47,8 +47,9 @@ xbt1 lt1 vss vss vdd vdd bt1 sky130_fd_sc_hd__buf_2
 xdacp vdd vss idacp bp0 bp1 bp2 bp3 bp4 bp5 bph dacps idac6
 xdacd vdd vss idacd bd0 bd1 bd2 bd3 bd4 bd5 vss dacdrv idac6
 
-* bias devices, 15 and 10.5 um2 against the replica that they must track
-xbdp dacps dacps ibps vcas vdd vss bias_dev w=100 nf=20 shift=3.5
+* bias devices, 13.5 and 10.5 um2 against the replica that they must track;
+* the power stage's mirrors 1:9.8 into its array
+xbdp dacps dacps ibps vcas vdd vss bias_dev w=90 nf=18 shift=3.5
 xbdd dacdrv dacdrv ibdrv vcas vdd vss bias_dev w=70 nf=14 shift=1
 
 * calibration comparator

@@ -3,9 +3,14 @@
 import json
 import os
 import subprocess
+import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import ratios  # noqa: E402
 
 
 def column_kinds():
@@ -45,9 +50,10 @@ def test_sides_interleave_and_replica_is_one_block():
     assert all(a != b for a, b in zip(sides, sides[1:]))
 
 
-def test_array_is_four_times_the_replica():
+def test_array_to_replica_is_the_schematic_ratio():
     kinds = column_kinds()
-    assert kinds.count("p") == kinds.count("n") == 2 * kinds.count("replica")
+    assert kinds.count("p") == kinds.count("n")
+    assert 2 * kinds.count("p") / kinds.count("replica") == pytest.approx(ratios.n_ratio())
 
 
 def test_centroid_sees_an_offset_side():
