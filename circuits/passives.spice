@@ -24,7 +24,7 @@ kinn lin lsn 0.665
 * interstage damping across the power-stage gates
 * The loaded Q falls to about 4, so the power stage's swing-dependent gate capacitance
 * moves the phase less, and the driver works into a lower impedance.
-xrdamp gp gn vss sky130_fd_pr__res_high_po w=2 l=3.5 $ about 1.2 kohm
+xrdamp gp gn vss sky130_fd_pr__res_high_po w=2 l=3.5 $ 769 ohm at tt, 650 to 890 ohm over the corners
 
 * interstage tuning, with the driver drains
 * The power-stage gates need no MIM of their own: the 440 um arrays and the

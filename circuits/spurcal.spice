@@ -80,6 +80,13 @@ cw_vcas vcas vss 50f
 cw_cmp cmp vss 10f
 cw_ddp ddp vss 30f
 cw_ddn ddn vss 30f
+* routes from the drawn power stage to the transformers and the comparator,
+* which its extraction does not cover
+cw_gp gp vss 30f
+cw_gn gn vss 30f
+cw_pdp pdp vss 30f
+cw_pdn pdn vss 30f
+cw_irep irep vss 20f
 
 * supply decoupling
 xcdvdd vdd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import corner_deck
-from kit_corner import chosen_corners, corner_header
+from kit_corner import chosen_corners, write_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "comparator_check.sp"
@@ -28,8 +28,7 @@ def parse_figures(text):
 
 
 def run_corner(corner, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(corner_header(corner))
+    write_corner(corner, folder)
     try:
         result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder,
                                 capture_output=True, text=True, timeout=600)

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kit_corner import chosen_corners, corner_header, locked_corners
+from kit_corner import chosen_corners, locked_corners, write_corner
 
 CELLS = Path("libs.ref") / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -51,8 +51,7 @@ def run(deck, corner, folder):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("corner_deck: PDK_ROOT is not set")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(corner_header(corner))
+    write_corner(corner, folder)
     (folder / "cells.spice").write_text(f".include {Path(pdk_root) / os.environ.get('PDK', 'sky130A') / CELLS}\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)

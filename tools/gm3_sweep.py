@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kit_corner import chosen_corners, corner_header
+from kit_corner import SPICE_INIT, chosen_corners, corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -23,15 +23,16 @@ from meas.checks import increasing, same_length, vector  # noqa: E402
 SWEEP_DECK = ROOT / "benches" / "gm3_sweep.sp"
 BIAS_DECK = ROOT / "benches" / "gm3_bias.sp"
 CELLS = Path("libs.ref") / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-DEFAULT_CORNERS = ["tt", "ss_cold", "ff_cold"]
-MAX_JOBS = 3
+DEFAULT_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+MAX_JOBS = 4
 CODES = [24, 32, 55]
 OFFSET = ratios.offset()
 HALF_WINDOW = 40
 ORDER = 5
+DEFAULT_VCAS = ".param vcas=2.2"
 BIAS_FIGURES = ["code_drv", "id_ps_p", "id_ps_n", "id_drv_p", "id_drv_n", "id_ps_bias",
                 "id_drv_bias", "vgs_ps", "vds_ps", "vgs_drv", "vds_drv", "vcas"]
-COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_cold": "tab:red"}
+COLORS = {"tt": "tab:blue", "ss_hot": "tab:orange", "ss_cold": "tab:green", "ff_cold": "tab:red"}
 
 
 # measurement
@@ -139,11 +140,22 @@ def ngspice(deck, folder, name):
 
 
 def run_corner(folder):
-    sweep_log = ngspice(SWEEP_DECK, folder, "gm3_sweep")
+    """Bias points first, then the sweep at the vcas that the circuit itself has at the middle code."""
+    bias = bias_points(ngspice(BIAS_DECK, folder, "gm3_bias"))
+    vcas = bias["values"][f"vcas_{CODES[1]}"]
+    if not 1.0 < vcas < 3.0:
+        raise MeasError(f"vcas of {vcas:.4g} V at code {CODES[1]} is not a cascode gate")
+    text = SWEEP_DECK.read_text()
+    if text.count(DEFAULT_VCAS) != 1:
+        raise MeasError(f"{SWEEP_DECK.name} has no single line {DEFAULT_VCAS!r} to set")
+    deck = folder / SWEEP_DECK.name
+    deck.write_text(text.replace(DEFAULT_VCAS, f".param vcas={vcas:.6f}"))
+    sweep_log = ngspice(deck, folder, "gm3_sweep")
     width = parse_log_values(sweep_log, ["w_cs"])["w_cs"]
     result = read_sweep(folder / "gm3_sweep.dat", width)
     result["crossing"] = zero_crossing(result["density"], result["gm3"])
-    result["bias"] = bias_points(ngspice(BIAS_DECK, folder, "gm3_bias"))
+    result["vcas"] = vcas
+    result["bias"] = bias
     top = result["density"][-1]
     for stage in ("ps", "drv"):
         for code, density in result["bias"][stage].items():
@@ -155,6 +167,7 @@ def run_corner(folder):
 def prepare(corner, folder, cells):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_header(corner) + f".param offset={OFFSET}\n")
+    (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "cells.spice").write_text(f".include {cells}\n")
 
 
@@ -170,10 +183,10 @@ def sides(result):
 def table(results):
     codes = "".join(f"{code:>8}" for code in CODES)
     lines = [f"{'':18}{'power stage (uA/um)':>24}{'driver (uA/um)':>24}   {'power stage':<14}driver",
-             f"{'corner':<9}{'crossing':>9}{codes}{codes}   {'below':<14}above"]
+             f"{'corner':<9}{'vcas':>6}{'crossing':>9}{codes}{codes}   {'below':<14}above"]
     for name, result in results.items():
         below, above = sides(result)
-        lines.append(f"{name:<9}{result['crossing']:>9.2f}"
+        lines.append(f"{name:<9}{result['vcas']:>6.3f}{result['crossing']:>9.2f}"
                      + "".join(f"{result['bias'][stage][code]:>8.2f}"
                                for stage in ("ps", "drv") for code in CODES)
                      + "   " + f"{' '.join('yes' if ok else 'NO ' for ok in below):<14}"

@@ -10,6 +10,10 @@ CROSSINGS = Path(__file__).resolve().parent / "crossings.toml"
 
 RESCAP_NAMES = {"nom": "typical", "high": "high", "low": "low"}
 
+# sign-off's ngspice start-up: its HSPICE-compatible mode gives other device
+# currents than ngspice's default one, so every design run takes it
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
 
 def corner_header(corner):
     pdk_root = os.environ.get("PDK_ROOT")
@@ -50,6 +54,13 @@ def corner_header(corner):
     for name, value in corner.get("params", {}).items():
         lines.append(f".param {name}={value}")
     return "\n".join(lines) + "\n"
+
+
+def write_corner(corner, folder):
+    """corner.spice and sign-off's .spiceinit in folder, where ngspice runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_header(corner))
+    (folder / ".spiceinit").write_text(SPICE_INIT)
 
 
 def locked_corners():

@@ -18,7 +18,7 @@ sys.path.insert(0, str(TOOLS.parent))
 import meas  # noqa: E402
 import rf_bench  # noqa: E402
 import tones  # noqa: E402
-from kit_corner import chosen_corners, corner_header  # noqa: E402
+from kit_corner import chosen_corners, write_corner  # noqa: E402
 
 CELLS = Path("libs.ref") / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 SETTLE = tones.SETTLE
@@ -30,10 +30,9 @@ PROBES = {"source": ("srcp", "srcn"), "driver": ("xdut.ddp", "xdut.ddn"),
 
 def prepare(corner, folder, root):
     """Write the corner header and the leaf netlist, and point rf_bench at them."""
-    folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A")
     cells = tomllib.loads((root / "signoff" / "spurcal.toml").read_text())["library"]["cells"]
-    (folder / "corner.spice").write_text(corner_header(corner))
+    write_corner(corner, folder)
     (folder / "leaves.spice").write_text("".join(
         [f".include {pdk / CELLS}\n"] + [f".include {root / 'circuits' / cell}.spice\n" for cell in cells]))
     os.environ.update(SIGNOFF_HEADER=str(folder / "corner.spice"), SIGNOFF_NETLIST=str(folder / "leaves.spice"),

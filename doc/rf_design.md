@@ -1,12 +1,39 @@
 # RF path: tuning, damping and the IM3 budget
 
-The RF path is a cascoded driver, an interstage transformer (4 nH to 4 nH, Q 10, k 0.7) tuned by kit MIMs on both windings, a cascoded power stage and an output balun. This note records how the interstage was set, what it does to the AM-AM and AM-PM of each stage, and what the transistor two-tone gives. Every figure here is a schematic figure unless it says extracted power stage, and each names the run that made it. The tools/rf_design.py runs named below were made in ngspice's default mode with the first cut's diode bias devices, while sign-off runs ngspice in its HSPICE-compatible mode, which gives other device currents, so they compare variants with each other and not with sign-off figures. `make twotone` runs in sign-off's settings on the circuit as it now stands.
+The RF path is a cascoded driver, an interstage transformer (4 nH to 4 nH, Q 10, k 0.7) tuned by kit MIMs and the tank trim, a cascoded power stage and an output balun. This note records how the interstage was set, what it does to the AM-AM and AM-PM of each stage, and what the transistor two-tone gives. Every figure here is a schematic figure unless it says extracted power stage, and each names the run that made it. The tools/rf_design.py runs in the sections on damping, the IM3 budget and the two-tone over corners were made before that tool took sign-off's ngspice settings, in ngspice's default mode with the first cut's diode bias devices and the first load line. Sign-off runs ngspice in its HSPICE-compatible mode, which gives other device currents, so those tables compare variants with each other and not with sign-off figures. Every design tool in tools/ now writes sign-off's start-up file into its run folder (tools/kit_corner.py), and `make twotone` runs on the circuit as it now stands.
+
+## Load line and room
+
+The power stage is current-limited. Its CS device's drain sits at vcas minus the cascode's Vgs, so at high current the CS device is pushed into triode, and vcas sets the current at which the stage compresses. The first landing ran the output balun at about 215 ohm drain to drain, so 13 dBm needed about 1.8 V a side, the same swing that the 5.5 V drain peak allows at 3.6 V. P1dB and the peak then shared a vcas window of 10 to 30 mV at each corner.
+
+We now run the output balun's primary at 0.68 of its first inductance (1.27 nH a half, 4.8 nH differential) with its series loss scaled alike, so Q stays 10 and k stays 0.7, and 20.5 um primary MIMs. With the transistors biased at tt, the drains see 158 ohm drain to drain at 2.5 GHz (the resonance within 1 Hz of reactance), against 212 ohm with the first balun (`python3 tools/load_sweep.py --bench zout --corner tt --vrf 3.3 --primary 0.68 --mim 22`, schematic power stage, a differential AC current into the drains). 13 dBm then needs about 1.5 V a side.
+
+Two more changes came out of the same sweep:
+
+- At the first widths (300 um a side) the lower load needed vcas near 2.35 V for 13 dBm at ss_hot and ff_cold, so the arrays were widened to 440 um a side. The gate capacitance that this adds replaced the interstage's fixed gate MIMs (10.5 um square), and the trim codes are again 2 at tt, 1 at the cap-high corners and 3 at ff_cold.
+- At ff_cold the power stage compressed from small signal on, 0.44 dB by -15 dBm of input, at any vcas. Holding the code 6 below the trim code (about 8.4 uA/um in place of 10) took its P1dB from 12.63 to 15.90 dBm at vcas 2.15 V and 12 below to 17.56 dBm. The stage sat too near its gm3 zero crossing there, so the replica was widened from 150 to 200 um. 30 x iref in the replica now puts the array at 7.5 uA/um (6.6 mA) at every corner, and the corners' P1dB at a fixed vcas lie within about 2.5 dB of each other.
+
+The sweep runs the power bench with its trim searches, on copies of circuits/ with the change, vcas from a voltage source (in these design runs only) and the schematic power stage, in sign-off's ngspice settings: `python3 tools/load_sweep.py --build DIR --corner C --vrf V --primary 0.68 --mim 20.5 --width 1.5 --replica 200 --vcas 1.85,2.0,2.15` (450 um a side, before the interstage was re-centred). P1dB (dBm), PAE (%) and drain peak (V):
+
+| corner, vrf | vcas 1.85 V | 2.0 V | 2.15 V |
+|---|---|---|---|
+| tt, 3.3 V | 13.82, 20.0, 4.88 | 15.47, 25.1, 5.22 | 16.67, 29.5, 5.51 |
+| tt, 3.6 V | 13.96, 19.1, 5.21 | 15.62, 23.9, 5.55 | beyond the sweep |
+| ss_hot, 3.0 V | 11.05, 14.1, 4.07 | 12.93, 18.5, 4.33 | 14.41, 22.6, 4.58 |
+| ss_hot, 3.6 V | 11.43, 12.8, 4.72 | 13.30, 16.7, 4.99 | 14.81, 20.4, 5.26 |
+| ss_cold, 3.0 V | 12.78, 18.9, 4.31 | 14.70, 24.7, 4.64 | 16.13, 29.8, 4.93 |
+| ss_cold, 3.6 V | 13.18, 17.2, 4.97 | 15.09, 22.2, 5.31 | 16.64, 27.2, 5.65 |
+| ff_cold, 3.6 V | 13.43, 18.1, 5.14 | 15.22, 23.4, 5.50 | 16.39, 27.4, 5.77 |
+
+Read against the rows (P1dB and PAE at each corner's own supply, the drain peak at 3.6 V), the vcas that meets the locked limits lies in about 1.68 to 1.98 V at tt, 1.74 to 2.0 V at ff_cold, 1.79 to 2.07 V at ss_cold and 1.93 to 2.25 V at ss_hot. For our aim of 13 dBm and a 5.3 V peak the windows are about 1.78 to 1.89, 1.81 to 1.91, 1.87 to 2.0 and 2.0 to 2.17 V. A vcas of 1.83, 1.86, 1.93 and 2.08 V then keeps 50 mV either way inside the locked limits at every corner. No single voltage does that, so vcas comes from a generator that is higher at the slow corners and highest at ss_hot (doc/vcas_gen.md).
+
+The same sweep at the first widths and replica (300 um a side, 150 um replica, 10 uA/um) is kept for comparison. At vrf 3.6 V, P1dB at 1.9, 2.05, 2.2 and 2.35 V was 10.77, 12.42, 13.84 and 14.94 dBm at tt, and 7.42, 9.05, 10.92 and 12.50 dBm at ff_cold, where the gain drooped from small signal on.
 
 ## Interstage damping
 
 The first cut's interstage ran at its unloaded Q of 10. The power stage's gate capacitance grows with the swing in deep class AB, so it detuned the interstage as the drive rose, and the phase at the power-stage gates moved by about 9 degrees up to 3 dB below P1dB at tt. That AM-PM, more than the AM-AM, set IMD3.
 
-We now load the secondary with a kit res_high_po of about 1.2 kohm across the gates (xrdamp in circuits/passives.spice). It costs about 6 dB of gain at tt, which the budget leaves room for, and it lowers the impedance that the driver works into, so the driver's own swing grows for a given gate swing.
+We now load the secondary with a kit res_high_po across the gates (xrdamp in circuits/passives.spice, w = 2 um, l = 3.5 um). Its operating point in sign-off's settings gives 769 ohm at tt, 891 ohm at ss_hot, 849 ohm at ss_cold and 648 ohm at ff_cold. The records and the netlist of the first landing called it 1.2 kohm, a label that no run supported, and the tables below keep the labels of their runs. It costs about 6 dB of gain at tt, which the budget leaves room for, and it lowers the impedance that the driver works into, so the driver's own swing grows for a given gate swing.
 
 | variant (tt) | gain (dB) | phase at gates, P1dB - 3 dB (deg) | IMD3 lower / upper (dBc) |
 |---|---|---|---|
@@ -16,7 +43,7 @@ We now load the secondary with a kit res_high_po of about 1.2 kohm across the ga
 
 The runs are `python3 tools/rf_design.py twotone --corner tt --step 3 --root COPY --build DIR` on copies of circuits/ with the change in the first column (the first row is the committed circuit of the first cut, run with `--step 1.5`). Gain here is the transducer gain from the sweep's two lowest levels.
 
-0.6 kohm would meet the gate-phase aim better but leaves about 14 dB at ss_hot once the power stage is extracted, so 1.2 kohm was kept (see the cap corners below).
+The row labelled 0.6 kohm was a resistor of about half the value of the kept one (its length was not recorded). It would meet the gate-phase aim better but left about 14 dB at ss_hot once the power stage was extracted, so the 769 ohm resistor was kept (see the cap corners below). We chose it again on its true value with the new load line: sparam on the extracted power stage gives 19.39 dB at tt and 17.78 dB at ss_hot with it (`signoff sim signoff/spurcal.toml sparam --corner C --samples 0` on commit a5f559f with the fixed gate MIMs removed), so a heavier damping would spend most of the 2 dB of gain above our 16 dB aim at ss_hot.
 
 ### Gate capacitance compensation
 
