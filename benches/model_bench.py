@@ -26,9 +26,6 @@ from meas import envelope  # noqa: E402
 
 LEVELS_DBM = np.arange(-27.0, -2.0, 1.5)
 HOLD = 5e-9
-# Two equal tones carry twice the power of one, so each sits 9 dB below P1dB,
-# and P1dB itself is 1 dB under the small-signal line.
-TONE_BELOW_P1DB_IN = 10.0
 MODEL = [ROOT / "model" / "spurcal_model.sv", ROOT / "model" / "twotone_tb.sv"]
 ENVELOPE_OFFSETS = [-3 * tones.GRID, -tones.GRID, tones.GRID, 3 * tones.GRID]
 TYPICAL = "tt"
@@ -315,6 +312,23 @@ def transistor_twotone(tone_dbm, name="twotone"):
     return lower, upper, meas.dbm(sum(tone_watts))
 
 
+def backoff_level(run, rows, p1db_out, names):
+    """Two-tone of run(level, name) with the total output 6 dB below p1db_out.
+
+    The level comes from the table rows and is confirmed on the run itself
+    (envelope.confirm_level), the second try under the second name.
+    Returns the level, (lower, upper) IMD3 and the total output.
+    """
+    target = p1db_out - envelope.BACKOFF_DB
+    tries = iter(names)
+
+    def attempt(level):
+        lower, upper, total = run(level, next(tries))
+        return (lower, upper), total
+
+    return envelope.confirm_level(attempt, envelope.twotone_level(*rows, target), target)
+
+
 def compression(rows):
     pin, pout, _ = rows
     return meas.p1db(pin, pout)
@@ -335,12 +349,17 @@ def main():
     # model two-tone
     table = work / "model_table.txt"
     envelope.write_table(table, *rows, f"spurcal AM-AM and AM-PM at {corner}, transistors, trim code {code}")
-    p1db_out, p1db_in, gain = compression(rows)
-    tone_dbm = p1db_in - TONE_BELOW_P1DB_IN
-    lower, upper, total = model_twotone(work, table, tone_dbm, "model_twotone")
+    p1db_out, _, gain = compression(rows)
+
+    def model_run(path):
+        return lambda level, name: model_twotone(work, path, level, name)
+
+    tone_dbm, (lower, upper), total = backoff_level(model_run(table), rows, p1db_out,
+                                                    ("model_twotone", "model_twotone_again"))
     imd3 = envelope.worse((lower, upper))
     figures.update(imd3_dbc=imd3, imd3_lower_dbc=lower, imd3_upper_dbc=upper, model_total_dbm=total,
-                   model_p1db_dbm=p1db_out, model_gain_db=gain, code_ps=code)
+                   backoff_db=p1db_out - total, tone_dbm=tone_dbm, model_p1db_dbm=p1db_out, model_gain_db=gain,
+                   code_ps=code)
 
     # zero-crossing stage scaled to the amplifier's gain and P1dB
     ref_p1db_out, _, ref_gain = compression(reference_rows)
@@ -349,17 +368,21 @@ def main():
     ref_table = work / "reference_table.txt"
     envelope.write_table(ref_table, ref_pin, ref_pout, reference_rows[2],
                          f"power stage alone at its gm3 zero crossing, {corner}, scaled to the amplifier")
-    _, ref_p1db_in, _ = meas.p1db(ref_pin, ref_pout)
-    r_lower, r_upper, _ = model_twotone(work, ref_table, ref_p1db_in - TONE_BELOW_P1DB_IN, "reference_twotone")
+    _, (r_lower, r_upper), _ = backoff_level(model_run(ref_table), (ref_pin, ref_pout, reference_rows[2]), p1db_out,
+                                             ("reference_twotone", "reference_twotone_again"))
     figures.update(imd3_advantage_db=envelope.advantage_db((lower, upper), (r_lower, r_upper)),
                    reference_imd3_dbc=envelope.worse((r_lower, r_upper)), **bias)
     clock.mark("model two-tones")
 
     # transistor two-tone
+    # Its level starts from the table's and is corrected once from its own total if that misses by more than
+    # 0.1 dB, so both two-tones sit at 6 dB back-off and agreement_db compares them there.
     if corner == TYPICAL:
-        t_lower, t_upper, t_total = transistor_twotone(tone_dbm)
+        t_level, (t_lower, t_upper), t_total = backoff_level(transistor_twotone, rows, p1db_out,
+                                                             ("twotone", "twotone_again"))
         figures.update(transistor_imd3_dbc=envelope.worse((t_lower, t_upper)), transistor_lower_dbc=t_lower,
                        transistor_upper_dbc=t_upper, transistor_total_dbm=t_total,
+                       backoff_transistor_db=p1db_out - t_total, transistor_tone_dbm=t_level,
                        agreement_db=envelope.agreement_db((lower, upper), (t_lower, t_upper)))
         clock.mark("transistor two-tone")
 
@@ -392,15 +415,16 @@ def curve(build, plot):
     rows, _, code, _ = transistor_sweeps(work, crossing_fit(work))
     table = work / "model_table.txt"
     envelope.write_table(table, *rows, f"spurcal AM-AM and AM-PM at tt, schematic, trim code {code}")
-    _, p1db_in, _ = compression(rows)
+    p1db_out, _, _ = compression(rows)
+    level = envelope.twotone_level(*rows, p1db_out - envelope.BACKOFF_DB)
 
     points = []
     for shift in CURVE_MODEL_DB:
-        lower, upper, total = model_twotone(work, table, p1db_in - TONE_BELOW_P1DB_IN + shift, f"curve{shift:+g}")
+        lower, upper, total = model_twotone(work, table, level + shift, f"curve{shift:+g}")
         points.append(("model", shift, total, lower, upper))
 
     def transistors(shift):
-        lower, upper, total = transistor_twotone(p1db_in - TONE_BELOW_P1DB_IN + shift, f"twotone{shift:+g}")
+        lower, upper, total = transistor_twotone(level + shift, f"twotone{shift:+g}")
         return ("transistors", shift, total, lower, upper)
 
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .checks import MeasError, increasing, same_length, vector
+from .checks import MeasError, increasing, positive, same_length, scalar, vector
 from .efficiency import dbm, sine_power
 
 # The model's envelope is the peak voltage that a tone's power gives across
@@ -179,3 +179,92 @@ def read_envelope_log(path):
         raise MeasError(f"{path}: no samples")
     t, in_i, in_q, out_i, out_q = np.array(rows).T
     return t, in_i, in_q, out_i, out_q
+
+
+# two-tone level
+# Two equal tones peak at twice the amplitude of one.
+BACKOFF_DB = 6.0
+LEVEL_TOLERANCE_DB = 0.1
+PEAK_DB = 20 * math.log10(2)
+LEVEL_STEP_DB = 0.1
+ENVELOPE_POINTS = 2048
+
+
+def _table_volts(pin_dbm, pout_dbm, phase_deg):
+    pin = increasing("pin_dbm", pin_dbm)
+    pout = vector("pout_dbm", pout_dbm)
+    phase = vector("phase_deg", phase_deg)
+    same_length(pin_dbm=pin, pout_dbm=pout, phase_deg=phase)
+    if pin.size < 2:
+        raise MeasError(f"a table needs at least 2 rows, got {pin.size}")
+    return pin, volts(pin), volts(pout), np.radians(phase)
+
+
+def _twotone_totals(amp_in, amp_out, phase, tone_volts, points=ENVELOPE_POINTS):
+    """Total tone output in dBm for each amplitude in tone_volts, read off the table as the model reads it."""
+    turn = 2 * np.pi * (np.arange(points) + 0.5) / points
+    carrier = np.cos(turn)
+    tone_volts = np.atleast_1d(tone_volts)[:, None]
+    amplitude = 2 * tone_volts * np.abs(carrier)
+    if np.any(amplitude > amp_in[-1] * (1 + 1e-12)):
+        raise MeasError(f"the two-tone envelope peaks above the table's last row ({amp_in[-1]:.4g} V)")
+    inside = amplitude > amp_in[0]
+    safe = np.where(inside, amplitude, amp_in[0])
+    gain = np.where(inside, np.interp(safe, amp_in, amp_out) / safe, amp_out[0] / amp_in[0])
+    turned = np.where(inside, np.interp(safe, amp_in, phase), phase[0])
+    tone = np.mean(gain * np.exp(1j * turned) * 2 * tone_volts * carrier ** 2, axis=1)
+    return np.array([dbm(2 * sine_power(value, REFERENCE_OHM)) for value in tone])
+
+
+def twotone_total_dbm(pin_dbm, pout_dbm, phase_deg, tone_dbm):
+    """Total output of the model's two tones, in dBm, for two equal tones of tone_dbm each.
+
+    The table is read as model/spurcal_model.sv reads it: output amplitude
+    and phase linear in the envelope's amplitude between rows, the first
+    row's gain and phase below it. An envelope that peaks above the last row
+    fails, as the model's over-range does.
+    """
+    _, amp_in, amp_out, phase = _table_volts(pin_dbm, pout_dbm, phase_deg)
+    return float(_twotone_totals(amp_in, amp_out, phase, volts(scalar("tone_dbm", tone_dbm)))[0])
+
+
+def twotone_level(pin_dbm, pout_dbm, phase_deg, total_dbm, step=LEVEL_STEP_DB):
+    """Available input power of each of two equal tones, in dBm, whose total output is total_dbm.
+
+    The total is found on the table at tone levels step dB apart, from the
+    envelope peak at the first row up to the peak at the last, and the level
+    is interpolated between them. A total outside that range, or one that
+    does not rise with the level, fails.
+    """
+    pin, amp_in, amp_out, phase = _table_volts(pin_dbm, pout_dbm, phase_deg)
+    target = scalar("total_dbm", total_dbm)
+    top = pin[-1] - PEAK_DB
+    levels = np.arange(top, pin[0] - PEAK_DB - step, -positive("step", step))[::-1]
+    totals = _twotone_totals(amp_in, amp_out, phase, volts(levels))
+    if np.any(np.diff(totals) <= 0):
+        raise MeasError("the two-tone total does not rise with the tone level on this table")
+    if not totals[0] <= target <= totals[-1]:
+        raise MeasError(f"the table gives a two-tone total of {totals[0]:.2f} to {totals[-1]:.2f} dBm, "
+                        f"not {target:.2f} dBm")
+    return float(np.interp(target, totals, levels))
+
+
+def confirm_level(run, level_dbm, total_dbm, tolerance=LEVEL_TOLERANCE_DB):
+    """Run a two-tone at level_dbm and check that its total output is within tolerance of total_dbm.
+
+    run(level) returns (result, total output in dBm). A run that misses is
+    repeated once with the level moved by the miss; if that one misses too,
+    the level fails. Returns the level used, the run's result and its total.
+    """
+    level = scalar("level_dbm", level_dbm)
+    target = scalar("total_dbm", total_dbm)
+    result, total = run(level)
+    total = scalar("total", total)
+    if abs(total - target) > tolerance:
+        level += target - total
+        result, total = run(level)
+        total = scalar("total", total)
+        if abs(total - target) > tolerance:
+            raise MeasError(f"the two-tone total is {total:.3f} dBm against {target:.3f} dBm "
+                            f"after one correction of the level")
+    return level, result, total

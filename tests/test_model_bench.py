@@ -138,3 +138,113 @@ def test_part_phasors_missing_or_garbled_record_fails(tmp_path):
     garbled.write_text("time v(srcp) v(srcn) v(rf_out)\n0 1 2\n1e-12 x 2 3\n")
     with pytest.raises(MeasError):
         model_bench.part_phasors(garbled, model_bench.amplifier_drive, [-20.0], np.array([4e-9]))
+
+
+# two-tone level
+
+def linear_table(gain_db=20.0):
+    pin = np.arange(-30.0, 0.1, 1.5)
+    return pin, pin + gain_db, np.zeros_like(pin)
+
+
+def cubic_table(gain=10.0, cubic=8.0):
+    """Rows of A(r) = gain r (1 - cubic r^2), whose two-tone tone is gain (a - 3 cubic a^3) for tones of a."""
+    pin = np.arange(-40.0, -5.0, 0.05)
+    r = envelope.volts(pin)
+    pout = 10 * np.log10((gain * r * (1 - cubic * r ** 2)) ** 2 / (2 * envelope.REFERENCE_OHM)) + 30
+    return pin, pout, np.linspace(0.0, 4.0, pin.size)
+
+
+def test_level_of_a_linear_table():
+    # two tones carry twice the power of one
+    level = envelope.twotone_level(*linear_table(), 5.0)
+    assert level == pytest.approx(5.0 - 20.0 - 10 * np.log10(2), abs=1e-6)
+    assert envelope.twotone_total_dbm(*linear_table(), level) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_level_of_a_compressing_table():
+    # each tone 0.7 dB compressed, which a single tone of the same mean power would put at 0.46 dB
+    pin, pout, phase = cubic_table()
+    a = envelope.volts(-19.0)
+    tone = 10.0 * (a - 3 * 8.0 * a ** 3)
+    total = 10 * np.log10(2 * tone ** 2 / (2 * envelope.REFERENCE_OHM)) + 30
+    assert envelope.twotone_level(pin, pout, np.zeros_like(pin), total) == pytest.approx(-19.0, abs=0.01)
+    # AM-PM turns the envelope's peaks away from the tones' phase, so less reaches them
+    assert envelope.twotone_level(pin, pout, phase, total) > -19.0
+
+
+def test_level_outside_the_table_fails():
+    with pytest.raises(MeasError, match="not 30.00"):
+        envelope.twotone_level(*linear_table(), 30.0)
+    with pytest.raises(MeasError, match="not -40.00"):
+        envelope.twotone_level(*linear_table(), -40.0)
+    pin, _, phase = linear_table()
+    with pytest.raises(MeasError, match="does not rise"):
+        envelope.twotone_level(pin, np.where(pin < -15.0, pin + 20.0, -10.0 - pin), phase, -10.0)
+
+
+def test_level_of_a_garbled_table_fails():
+    pin, pout, phase = linear_table()
+    with pytest.raises(MeasError):
+        envelope.twotone_level(pin[::-1], pout, phase, 5.0)
+    with pytest.raises(MeasError):
+        envelope.twotone_level(pin, pout[:-1], phase, 5.0)
+    with pytest.raises(MeasError):
+        envelope.twotone_level(pin, np.where(pin > -10, np.nan, pout), phase, 5.0)
+    with pytest.raises(MeasError):
+        envelope.twotone_level(pin, pout, phase, float("nan"))
+    with pytest.raises(MeasError):
+        envelope.twotone_level(pin[:1], pout[:1], phase[:1], 5.0)
+    with pytest.raises(MeasError, match="peaks above"):
+        envelope.twotone_total_dbm(pin, pout, phase, pin[-1] - 3.0)
+
+
+def fake_run(offset_db, calls):
+    def run(level):
+        calls.append(level)
+        return ("result", level + 20.0 + offset_db)
+    return run
+
+
+def test_confirm_level_keeps_a_level_that_hits():
+    calls = []
+    assert envelope.confirm_level(fake_run(-0.05, calls), -15.0, 5.0) == (-15.0, "result", pytest.approx(4.95))
+    assert calls == [-15.0]
+
+
+def test_confirm_level_corrects_a_miss_once():
+    for offset in (-0.3, 0.3):
+        calls = []
+        level, _, total = envelope.confirm_level(fake_run(offset, calls), -15.0, 5.0)
+        assert calls == [-15.0, pytest.approx(-15.0 - offset)]
+        assert (level, total) == (pytest.approx(-15.0 - offset), pytest.approx(5.0))
+
+
+def test_confirm_level_fails_when_the_correction_misses():
+    # a stage whose output moves half as much as its input
+    calls = []
+
+    def run(level):
+        calls.append(level)
+        return None, 5.0 + 0.5 * (level + 15.0) - 0.4
+
+    with pytest.raises(MeasError, match="after one correction"):
+        envelope.confirm_level(run, -15.0, 5.0)
+    assert len(calls) == 2
+    with pytest.raises(MeasError):
+        envelope.confirm_level(lambda level: (None, float("nan")), -15.0, 5.0)
+
+
+def test_backoff_level_names_each_try():
+    pin, pout, phase = linear_table()
+    names = []
+
+    def run(level, name):
+        names.append(name)
+        return -30.0, -31.0, level + 20.0 + 10 * np.log10(2) - 0.5
+
+    level, sidebands, total = model_bench.backoff_level(run, (pin, pout, phase), 12.0, ("first", "second"))
+    assert names == ["first", "second"]
+    assert sidebands == (-30.0, -31.0)
+    assert total == pytest.approx(6.0)
+    assert level == pytest.approx(6.0 - 20.0 - 10 * np.log10(2) + 0.5)

@@ -19,6 +19,7 @@ import meas  # noqa: E402
 import rf_bench  # noqa: E402
 import tones  # noqa: E402
 from kit_corner import chosen_corners, corner_header  # noqa: E402
+from meas import envelope  # noqa: E402
 
 CELLS = Path("libs.ref") / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 SETTLE = tones.SETTLE
@@ -114,9 +115,9 @@ def probe_ac(data, name):
 
 def twotone(root, title, pin_dbm):
     """Two-tone at one input power per tone: output per tone and both IM3 products, in dBm."""
-    analysis = tones.twotone_analysis(pin_dbm, saves())
+    analysis = tones.twotone_analysis(pin_dbm, saves(), f"{title}.dat")
     work, code = rf_bench.run(rf_bench.deck(tones.sources([LOWER, UPPER]), analysis, title, root), title)
-    data = meas.read_wrdata(work / "twotone.dat")
+    data = meas.read_wrdata(work / f"{title}.dat")
     amps = tones.twotone_products(data["scale"], probe(data, "output"))
     return code, [meas.dbm(meas.sine_power(a, rf_bench.LOAD_OHM)) for a in amps]
 
@@ -124,8 +125,10 @@ def twotone(root, title, pin_dbm):
 RECORD_HEAD = """# Transistor two-tone at 6 dB back-off
 
 Written by `make twotone` (tools/rf_design.py). Schematic of every block, with the
-codes of the trim search; tones {lower} and {upper} GHz, each 9 dB below the output
-P1dB of a single-tone sweep at the same corner, so their total is 6 dB below it.
+codes of the trim search; tones {lower} and {upper} GHz at the level that puts their
+total output 6 dB below the output P1dB of a single-tone sweep at the same corner.
+The level is read off that sweep as the envelope model would, and the run is repeated
+once at a corrected level if its total misses by more than 0.1 dB.
 IMD3 is each third-order product against its neighbouring tone.
 
 | corner | code | gain (dB) | P1dB (dBm) | total out (dBm) | IMD3 lower (dBc) | IMD3 upper (dBc) |
@@ -218,18 +221,23 @@ def main():
               f"{entry['gates_ddb']:7.2f} {entry['gates_deg']:8.2f} | {entry['ps_ddb']:6.2f} {entry['ps_deg']:6.2f} | "
               f"{entry['total_ddb']:6.2f} {entry['total_deg']:7.2f}")
     if args.what == "twotone":
-        # Two equal tones carry twice the power of one, so each sits 9 dB below P1dB,
-        # and P1dB itself is 1 dB under the small-signal line.
-        report_twotone(root, p1db_in - 10)
+        target = p1db_out - envelope.BACKOFF_DB
+        level = envelope.twotone_level(levels, [entry["pout"] for entry in table],
+                                       [entry["total_deg"] for entry in table], target)
+        names = iter(["twotone", "twotone_again"])
+        _, _, total = envelope.confirm_level(lambda pin: (None, report_twotone(root, pin, next(names))), level, target)
+        print(f"backoff_db = {p1db_out - total:.3f}")
     return 0
 
 
-def report_twotone(root, pin_tone):
-    code, (im_low, low, high, im_high) = twotone(root, "twotone", pin_tone)
-    print(f"twotone at {pin_tone:.2f} dBm per tone in: tones {low:.2f} and {high:.2f} dBm, "
-          f"total {10 * np.log10(10 ** (low / 10) + 10 ** (high / 10)):.2f} dBm")
+def report_twotone(root, pin_tone, title="twotone"):
+    """Print the two-tone's tones and IMD3 at pin_tone per tone and return its total output in dBm."""
+    code, (im_low, low, high, im_high) = twotone(root, title, pin_tone)
+    total = 10 * np.log10(10 ** (low / 10) + 10 ** (high / 10))
+    print(f"twotone at {pin_tone:.2f} dBm per tone in: tones {low:.2f} and {high:.2f} dBm, total {total:.2f} dBm")
     print(f"imd3_lower_dbc = {im_low - low:.2f}")
     print(f"imd3_upper_dbc = {im_high - high:.2f}")
+    return total
 
 
 if __name__ == "__main__":

@@ -46,9 +46,17 @@ The `model` bench (benches/model_bench.py) runs at its corner through $SIGNOFF_H
 3. For the zero-crossing stage the driver is turned off (code 0), the power-stage code is set to put the array at the crossing density for the vcas of the trim code's operating point, and a differential current between the driver drains, as the driver's cascodes would give, sweeps the power stage through the interstage in the same way, from -30 to -3 dBm.
 
    The two staircases are two ngspice runs side by side, each starting with the trim search of the RF benches (a few seconds), and the bench fails if the two searches disagree. The bench can also cut each staircase into pieces run side by side (STAIRCASE_PARTS), each after a lead-in level of its own (section "Staircase settling"). At tt (`signoff sim`, on commit 381d566 and on the two-run bench just before it, on a quiet machine) two pieces took the staircases from about 135 to 85 s of wall time, the whole bench from 220 to 173 s, for 25 % more CPU (322 against 257 s), and moved the figures by at most 0.015 dB (IMD3 -31.796 against -31.803 dBc, P1dB 12.238 against 12.245 dBm, agreement 0.060 against 0.074 dB). But every ngspice run of the whole circuit holds 0.85 to 0.9 GB (its peak resident size), since each of the kit's devices carries a model of its own, and sign-off starts the four corners at once beside the power and S-parameter runs: 24 such runs would hold about 21 GB of the machine's 23 GB. The bench keeps one run a staircase.
-4. Icarus runs the model's two-tone with each tone 10 dB below the input P1dB, so each output tone is about 9 dB below P1dB and their total 6 dB below. imd3_dbc is the worse sideband.
-5. At tt only, a transistor two-tone at the same input level (tones 2.475 and 2.525 GHz, 24 ns of settling and one 40 ns window) gives the transistor IMD3, and agreement_db is the difference of the two worse sidebands.
-6. The zero-crossing stage's table is shifted to the amplifier's small-signal gain and P1dB and goes through the same two-tone. imd3_advantage_db is its IMD3 minus the amplifier's, so a positive figure means the amplifier is better.
+4. Icarus runs the model's two-tone at the tone level that puts the total output of the two tones 6 dB below the output P1dB. The level is found on the table itself (section "Two-tone level"). The bench prints the back-off reached as backoff_db and the level as tone_dbm. imd3_dbc is the worse sideband.
+5. At tt only, a transistor two-tone (tones 2.475 and 2.525 GHz, 24 ns of settling and one 40 ns window) starts at the same level. If its total misses P1dB - 6 dB by more than 0.1 dB, the level is moved by the miss and the two-tone runs once more, and a second miss fails the bench. It prints backoff_transistor_db and transistor_tone_dbm, and agreement_db is the difference of the two worse sidebands, each at its own 6 dB back-off.
+6. The zero-crossing stage's table is shifted to the amplifier's small-signal gain and P1dB and goes through the same two-tone, at the level that puts its total 6 dB below that P1dB. imd3_advantage_db is its IMD3 minus the amplifier's, so a positive figure means the amplifier is better.
+
+### Two-tone level
+
+The gain at the tone level is not the small-signal gain, and the two-tone envelope swings from zero to twice a tone's amplitude, so no fixed offset from the input P1dB gives the same back-off at every corner. Each tone 10 dB below the input P1dB, the rule that the bench used before, landed at 5.57 dB (ss_hot) to 6.51 dB (ff_cold) of output back-off.
+
+The level is therefore read off the table (meas/envelope.py, twotone_level). For two equal tones of amplitude a, the envelope is 2a cos(theta), and the model's output tone is the mean of G(2a |cos theta|) 2a cos^2(theta) over theta, where G is the table's complex gain, interpolated as the model does it. This gives the total output against the tone level at 0.1 dB steps, from the envelope peak at the first row to the peak at the last, and the level for P1dB - 6 dB is interpolated between the steps. The model's two-tone then reaches the back-off within a few thousandths of a dB. The transistor two-tone checks the level on the circuit, as in step 5.
+
+A total that the table cannot reach, or one that does not rise with the level, fails the bench. For example, on the table of a tt run of commit 19ec10e (`signoff sim signoff/spurcal.toml model --corner tt --samples 0`, power stage extracted) the rule of 10 dB below the input P1dB gave -16.97 dBm a tone and a model total of 6.365 dBm, 5.88 dB below the P1dB of 12.245 dBm, while the level for 6 dB is -17.095 dBm.
 
 A failed simulation, a missing or garbled table or log, a P1dB outside the sweep, an over-range sample, or a zero-crossing bias more than 5% off its target makes the bench exit with an error and print no figure.
 
@@ -102,6 +110,8 @@ These are from the CI run of commit 797a09b, where the four corners ran at once 
 `make imd3-curve` runs at tt on the schematic (power stage not extracted), in sign-off's ngspice settings. It builds the table as the bench does and writes build/imd3_curve/imd3_vs_pout.csv and the plot below, with the model at 1 dB steps of tone level and the transistor two-tone at four levels.
 
 ![IMD3 against total output power at tt](imd3_vs_pout.png)
+
+The table and the plot were made when the bench set each tone 10 dB below the input P1dB, so the row at 0 dB sits at 5.8 dBm of total output, about 0.1 dB above the 6 dB back-off of the present level. `make imd3-curve` now steps from the present level and has not been run again.
 
 | tone level against the bench's (dB) | total out, model (dBm) | model (dBc) | total out, transistors (dBm) | transistors lower / upper (dBc) |
 |---|---|---|---|---|

@@ -111,7 +111,7 @@ The first cut gave -24.9 to -26.3 dBc on the worse sideband. The sidebands now s
 
 The power bench (`python3 benches/rf_bench.py power`) sweeps the 19 input levels from -30 to -3 dBm in one transient, as a staircase of source amplitude on the 2.5 GHz carrier. A lead-in level one step below the first is held for 12 ns, and every level after it for 6 ns. Each level is read over its last 5 carrier periods (2 ns): the output tone, the mean of each supply current (vvdd, vvdrv, vvps, vvaux), the highest of the four cascode drains, and the phase of the power-stage gates against the source. P1dB, PAE, drain peak and gate phase are then taken from these 19 points as before.
 
-The bench used to restart from the operating point at every level and read the last 20 periods of a 24 ns transient. The staircase cuts the transient from 456 ns to 126 ns. The tanks lag an amplitude step by about 0.9 ns, and every recorded level follows an equal step of 1.5 dB, so the lag is nearly the same at every level (see "Envelope model of the RF path", section "Staircase settling"). The supply currents settle more slowly, because the power-stage gate bias comes through the 16 ns RC at the interstage centre tap (xrct and xcct). Neither method waits for that RC, so what matters is that the two agree. In the tt runs below, the power-stage current of the reset method still grows by about 0.03 mA between its 20-period and its 5-period window near P1dB, and the staircase's is within 0.035 mA of it at every level.
+The bench used to restart from the operating point at every level and read the last 20 periods of a 24 ns transient. The staircase cuts the transient from 456 ns to 126 ns. The tanks lag an amplitude step by about 0.9 ns, and every recorded level follows an equal step of 1.5 dB, so the lag is nearly the same at every level (see "Envelope model of the RF path", section "Staircase settling"). The supply currents settle more slowly, because the power-stage gate bias comes through the RC at the interstage centre tap (xrct and xcct, 20 ns when these runs were made and 220 ns since the section "Lower IM3 product"). Neither method waits for that RC, so what matters is that the two agree. In the tt runs below, the power-stage current of the reset method still grows by about 0.03 mA between its 20-period and its 5-period window near P1dB, and the staircase's is within 0.035 mA of it at every level.
 
 A 5 ns hold, as in the model bench, read 0.02 to 0.035 dB low in output and up to 0.07 mA short in power-stage current near P1dB, so PAE came out about 0.07 percent point low. That is inside what we accept, but 6 ns brings every figure to within 0.01 dB, 0.015 percent point and 3 mV of the reset method for 7 to 25 % more CPU, so we hold for 6 ns. The gate phase keeps a difference of about 0.03 degrees at ss_hot.
 
