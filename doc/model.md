@@ -88,6 +88,23 @@ Model figures come from the model bench in the CI run of commit 797a09b, with th
 | ss_cold | 43 | 1 | 23.46 | 12.28 | -31.97 | | | 10.63 | -31.93 | +0.04 |
 | ff_cold | 36 | 3 | 20.93 | 8.03 | -33.53 | | | 7.70 | -29.94 | +3.59 |
 
+The table above was made with the earlier level rule and the 1.8 pF centre-tap capacitor. On commit fb158d1 (level for 6 dB of total back-off, 20 pF at the centre tap) `signoff sim signoff/spurcal.toml model --corner tt --samples 0` gives, with the power stage extracted:
+
+| figure | commit 19ec10e | commit fb158d1 |
+|---|---|---|
+| gain (dB) | 20.22 | 20.23 |
+| P1dB (dBm) | 12.245 | 12.394 |
+| tone level (dBm) | -16.97 | -17.09 |
+| backoff_db, model | 5.88 | 6.000 |
+| backoff_transistor_db | 5.89 | 6.037 |
+| model IMD3 (dBc) | -31.80 | -32.35 |
+| transistor IMD3 lower / upper (dBc) | -31.73 / -32.58 | -32.56 / -32.67 |
+| agreement (dB) | 0.07 | 0.21 |
+| zero-crossing stage IMD3 (dBc) | -33.77 | -34.28 |
+| advantage (dB) | -1.96 | -1.93 |
+
+The transistor two-tone met its total within 0.1 dB at the first level, so it did not run a second time. The staircase moved too, since the larger capacitor keeps the gate bias steadier while the levels step, which raised P1dB by 0.15 dB. The other corners have not been run on fb158d1.
+
 The IMD3 row of the specification is met at every corner, with 0.2 dB of margin at ss_hot and 1.8 dB at tt. Before the tank trim was built the bench gave -31.00 dBc at tt and -31.53 dBc at ss_hot (`signoff sim` on a state of the work before the trim, whose commit was not kept in the history), so the trim, which detunes ss_hot less, has cost margin there. At ff_cold both stages compress early because vcas is only 1.72 V there ("Cascode gate generator"), so its P1dB is 8.0 dBm and its two-tone sits at a lower output, where it says little about the cancellation. The same low vcas puts the CS devices near 0.5 V of drain voltage, and their gm3 crossing falls to 7.7 uA/um, below the calibrated 10 uA/um of the power stage.
 
 The stretch row is missed. The power stage alone at its gm3 zero crossing, scaled to the same gain and P1dB, gives about the same IMD3 as the amplifier at ss_cold, 2.0 to 3.2 dB less at tt and ss_hot, and 3.6 dB more at ff_cold, where the amplifier's two-tone sits low. The amplifier's IM3 at 6 dB back-off comes mostly from its AM-PM, and the driver's bias does not move it ("RF path: tuning, damping and the IM3 budget", section "IM3 budget and the driver"). In the tables of a tt run before the tank trim (`signoff sim`, on a commit that was not kept in the history), the amplifier's phase turns by 5.1 degrees from the lowest level to 6 dB below the input P1dB and by 7.0 degrees to 4 dB below it (the peak of the two-tone envelope), with 0.15 dB of gain expansion. The zero-crossing stage turns by 3.4 and 5.0 degrees there, with 0.15 and 0.2 dB of compression.

@@ -107,6 +107,26 @@ The first cut gave -24.9 to -26.3 dBc on the worse sideband. The sidebands now s
 
 `make twotone` repeats these runs on the circuit as it now stands (cascoded bias devices, replica-made vcas, extracted wiring not included) in sign-off's ngspice settings, and writes doc/twotone.md. Its worse sideband is -33.51 dBc at tt, -31.95 at ss_hot and -33.04 at ss_cold; ff_cold is taken at its early P1dB of 4.95 dBm and does not count. The IMD3 row of the specification is judged on the model.
 
+## Lower IM3 product
+
+In the transistor two-tone the lower IM3 product (2.425 GHz) came out above the upper one, by 0.85 dB in the model bench at tt on commit 19ec10e and by 1.1 dB in the runs below. A memoryless model cannot give that. The cause is the power-stage gate bias at the interstage centre tap (vgct). The gates' swing-dependent capacitance draws an even-order charge from the centre tap, which includes the 50 MHz beat of the two tones. Through the 1.8 pF of xcct (about 1.8 kohm at 50 MHz) this put a 2.2 mV ripple on the gate bias, and the ripple mixes with the tones into both IM3 bins, adding to one product and subtracting from the other. We now use a 100 um square MIM for xcct (20 pF) and leave xrct as it was, so the ripple falls to 0.4 mV and the excess to about 0.1 dB.
+
+The runs below are design runs at tt on copies of circuits/ in which power_stage.spice is the extracted netlist (capacitance) that `signoff sim signoff/spurcal.toml model --corner tt --samples 0` wrote on commit 19ec10e. The other blocks are schematics, and ngspice runs with sign-off's .spiceinit. Each run is the deck of `tools/rf_design.py twotone --corner tt --pin -17.095 --root COPY` (trim search, tank code 2, both tones at -17.095 dBm, which gives 6 dB back-off on that run's table) with more nodes saved and more 40 ns windows, made by a scratch script on rf_design's deck that was not kept. The two lines that use ideal 1 nF capacitors are design runs only. The ripple is the 50 MHz amplitude over the last window.
+
+| circuit copy | total out, window ending 104 ns (dBm) | lower / upper, window ending 64 ns (dBc) | lower / upper, window ending 104 ns (dBc) | lower minus upper (dB) | vgct ripple (mV) | vcas ripple (mV) |
+|---|---|---|---|---|---|---|
+| as committed in 19ec10e, xcct 30 x 30 um (1.8 pF) | 6.27 | -31.79 / -32.72 | -31.72 / -32.86 | 1.14 | 2.31 | 2.55 |
+| ideal 1 nF on vgct | 6.39 | -32.64 / -32.76 | -32.72 / -32.73 | 0.01 | 0.01 | 2.69 |
+| ideal 1 nF on vcas | 6.28 | -31.85 / -32.65 | -31.86 / -32.72 | 0.86 | 2.23 | 0.03 |
+| xcct 70 x 70 um | 6.34 | -32.37 / -32.69 | -32.45 / -32.69 | 0.24 | 0.80 | 2.65 |
+| xcct 100 x 100 um (20 pF, kept) | 6.36 | -32.49 / -32.72 | -32.57 / -32.69 | 0.12 | 0.44 | 2.67 |
+
+We first checked that the excess is not the 24 ns of settling, since the centre tap's RC was about 20 ns (xrct is 10.9 kohm at tt and xcct 1.82 pF, from an operating point and an AC run of the kit devices). On the committed copy, five windows in a row (ending at 64 to 224 ns) gave a lower product of -31.68 to -31.79 dBc and an upper one of -32.72 to -32.93 dBc, so the excess is there in the steady state. The cascode gate carries a ripple of the same size, but holding it flat leaves the excess, and the bias devices feed the centre tap only through xrct, so we did not test them apart. The supplies are ideal in these decks, so their decoupling cannot take part here.
+
+The larger capacitor costs no gain or P1dB. `python3 tools/rf_design.py sweep --corner tt --step 3 --root COPY` (reset at every level) gives 20.24 dB and 12.14 dBm on the committed copy and 20.24 dB and 12.27 dBm with the 20 pF. The RC is now about 220 ns. The main bench reads the gain about 0.9 us after cal_done, and the last steps of the search move the power-stage bias by at most one LSB, so the gates settle well before then.
+
+On commit fb158d1, with the 20 pF and the two-tone at 6 dB of total back-off, the model bench at tt (`signoff sim signoff/spurcal.toml model --corner tt --samples 0`, power stage extracted) gives -32.56 / -32.67 dBc on the transistors, 0.10 dB apart, against -31.73 / -32.58 dBc on commit 19ec10e. Its gain is 20.23 dB and its P1dB 12.39 dBm, against 20.22 dB and 12.25 dBm. The other corners have not been run.
+
 ## Power sweep
 
 The power bench (`python3 benches/rf_bench.py power`) sweeps the 19 input levels from -30 to -3 dBm in one transient, as a staircase of source amplitude on the 2.5 GHz carrier. A lead-in level one step below the first is held for 12 ns, and every level after it for 6 ns. Each level is read over its last 5 carrier periods (2 ns): the output tone, the mean of each supply current (vvdd, vvdrv, vvps, vvaux), the highest of the four cascode drains, and the phase of the power-stage gates against the source. P1dB, PAE, drain peak and gate phase are then taken from these 19 points as before.
