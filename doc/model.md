@@ -46,9 +46,17 @@ The `model` bench (benches/model_bench.py) runs at its corner through $SIGNOFF_H
 3. For the zero-crossing stage the driver is turned off (code 0), the power-stage code is set to put the array at the crossing density for the vcas of the trim code's operating point, and a differential current between the driver drains, as the driver's cascodes would give, sweeps the power stage through the interstage in the same way, from -30 to -3 dBm.
 
    The two staircases are two ngspice runs side by side, each starting with the trim search of the RF benches (a few seconds), and the bench fails if the two searches disagree. The bench can also cut each staircase into pieces run side by side (STAIRCASE_PARTS), each after a lead-in level of its own (section "Staircase settling"). At tt (`signoff sim`, on commit 381d566 and on the two-run bench just before it, on a quiet machine) two pieces took the staircases from about 135 to 85 s of wall time, the whole bench from 220 to 173 s, for 25 % more CPU (322 against 257 s), and moved the figures by at most 0.015 dB (IMD3 -31.796 against -31.803 dBc, P1dB 12.238 against 12.245 dBm, agreement 0.060 against 0.074 dB). But every ngspice run of the whole circuit holds 0.85 to 0.9 GB (its peak resident size), since each of the kit's devices carries a model of its own, and sign-off starts the four corners at once beside the power and S-parameter runs: 24 such runs would hold about 21 GB of the machine's 23 GB. The bench keeps one run a staircase.
-4. Icarus runs the model's two-tone with each tone 10 dB below the input P1dB, so each output tone is about 9 dB below P1dB and their total 6 dB below. imd3_dbc is the worse sideband.
-5. At tt only, a transistor two-tone at the same input level (tones 2.475 and 2.525 GHz, 24 ns of settling and one 40 ns window) gives the transistor IMD3, and agreement_db is the difference of the two worse sidebands.
-6. The zero-crossing stage's table is shifted to the amplifier's small-signal gain and P1dB and goes through the same two-tone. imd3_advantage_db is its IMD3 minus the amplifier's, so a positive figure means the amplifier is better.
+4. Icarus runs the model's two-tone at the tone level that puts the total output of the two tones 6 dB below the output P1dB. The level is found on the table itself (section "Two-tone level"). The bench prints the back-off reached as backoff_db and the level as tone_dbm. imd3_dbc is the worse sideband.
+5. At tt only, a transistor two-tone (tones 2.475 and 2.525 GHz, 24 ns of settling and one 40 ns window) starts at the same level. If its total misses P1dB - 6 dB by more than 0.1 dB, the level is moved by the miss and the two-tone runs once more, and a second miss fails the bench. It prints backoff_transistor_db and transistor_tone_dbm, and agreement_db is the difference of the two worse sidebands, each at its own 6 dB back-off.
+6. The zero-crossing stage's table is shifted to the amplifier's small-signal gain and P1dB and goes through the same two-tone, at the level that puts its total 6 dB below that P1dB. imd3_advantage_db is its IMD3 minus the amplifier's, so a positive figure means the amplifier is better.
+
+### Two-tone level
+
+The gain at the tone level is not the small-signal gain, and the two-tone envelope swings from zero to twice a tone's amplitude, so no fixed offset from the input P1dB gives the same back-off at every corner. Each tone 10 dB below the input P1dB, the rule that the bench used before, landed at 5.57 dB (ss_hot) to 6.51 dB (ff_cold) of output back-off.
+
+The level is therefore read off the table (meas/envelope.py, twotone_level). For two equal tones of amplitude a, the envelope is 2a cos(theta), and the model's output tone is the mean of G(2a |cos theta|) 2a cos^2(theta) over theta, where G is the table's complex gain, interpolated as the model does it. This gives the total output against the tone level at 0.1 dB steps, from the envelope peak at the first row to the peak at the last, and the level for P1dB - 6 dB is interpolated between the steps. The model's two-tone then reaches the back-off within a few thousandths of a dB. The transistor two-tone checks the level on the circuit, as in step 5.
+
+A total that the table cannot reach, or one that does not rise with the level, fails the bench. For example, on the table of a tt run of commit 19ec10e (`signoff sim signoff/spurcal.toml model --corner tt --samples 0`, power stage extracted) the rule of 10 dB below the input P1dB gave -16.97 dBm a tone and a model total of 6.365 dBm, 5.88 dB below the P1dB of 12.245 dBm, while the level for 6 dB is -17.095 dBm.
 
 A failed simulation, a missing or garbled table or log, a P1dB outside the sweep, an over-range sample, or a zero-crossing bias more than 5% off its target makes the bench exit with an error and print no figure.
 
@@ -80,6 +88,23 @@ Model figures come from the model bench in the CI run of commit 797a09b, with th
 | ss_cold | 43 | 1 | 23.46 | 12.28 | -31.97 | | | 10.63 | -31.93 | +0.04 |
 | ff_cold | 36 | 3 | 20.93 | 8.03 | -33.53 | | | 7.70 | -29.94 | +3.59 |
 
+The table above was made with the earlier level rule and the 1.8 pF centre-tap capacitor. On commit fb158d1 (level for 6 dB of total back-off, 20 pF at the centre tap) `signoff sim signoff/spurcal.toml model --corner tt --samples 0` gives, with the power stage extracted:
+
+| figure | commit 19ec10e | commit fb158d1 |
+|---|---|---|
+| gain (dB) | 20.22 | 20.23 |
+| P1dB (dBm) | 12.245 | 12.394 |
+| tone level (dBm) | -16.97 | -17.09 |
+| backoff_db, model | 5.88 | 6.000 |
+| backoff_transistor_db | 5.89 | 6.037 |
+| model IMD3 (dBc) | -31.80 | -32.35 |
+| transistor IMD3 lower / upper (dBc) | -31.73 / -32.58 | -32.56 / -32.67 |
+| agreement (dB) | 0.07 | 0.21 |
+| zero-crossing stage IMD3 (dBc) | -33.77 | -34.28 |
+| advantage (dB) | -1.96 | -1.93 |
+
+The transistor two-tone met its total within 0.1 dB at the first level, so it did not run a second time. The staircase moved too, since the larger capacitor keeps the gate bias steadier while the levels step, which raised P1dB by 0.15 dB. The other corners have not been run on fb158d1.
+
 The IMD3 row of the specification is met at every corner, with 0.2 dB of margin at ss_hot and 1.8 dB at tt. Before the tank trim was built the bench gave -31.00 dBc at tt and -31.53 dBc at ss_hot (`signoff sim` on a state of the work before the trim, whose commit was not kept in the history), so the trim, which detunes ss_hot less, has cost margin there. At ff_cold both stages compress early because vcas is only 1.72 V there ("Cascode gate generator"), so its P1dB is 8.0 dBm and its two-tone sits at a lower output, where it says little about the cancellation. The same low vcas puts the CS devices near 0.5 V of drain voltage, and their gm3 crossing falls to 7.7 uA/um, below the calibrated 10 uA/um of the power stage.
 
 The stretch row is missed. The power stage alone at its gm3 zero crossing, scaled to the same gain and P1dB, gives about the same IMD3 as the amplifier at ss_cold, 2.0 to 3.2 dB less at tt and ss_hot, and 3.6 dB more at ff_cold, where the amplifier's two-tone sits low. The amplifier's IM3 at 6 dB back-off comes mostly from its AM-PM, and the driver's bias does not move it ("RF path: tuning, damping and the IM3 budget", section "IM3 budget and the driver"). In the tables of a tt run before the tank trim (`signoff sim`, on a commit that was not kept in the history), the amplifier's phase turns by 5.1 degrees from the lowest level to 6 dB below the input P1dB and by 7.0 degrees to 4 dB below it (the peak of the two-tone envelope), with 0.15 dB of gain expansion. The zero-crossing stage turns by 3.4 and 5.0 degrees there, with 0.15 and 0.2 dB of compression.
@@ -102,6 +127,8 @@ These are from the CI run of commit 797a09b, where the four corners ran at once 
 `make imd3-curve` runs at tt on the schematic (power stage not extracted), in sign-off's ngspice settings. It builds the table as the bench does and writes build/imd3_curve/imd3_vs_pout.csv and the plot below, with the model at 1 dB steps of tone level and the transistor two-tone at four levels.
 
 ![IMD3 against total output power at tt](imd3_vs_pout.png)
+
+The table and the plot were made when the bench set each tone 10 dB below the input P1dB, so the row at 0 dB sits at 5.8 dBm of total output, about 0.1 dB above the 6 dB back-off of the present level. `make imd3-curve` now steps from the present level and has not been run again.
 
 | tone level against the bench's (dB) | total out, model (dBm) | model (dBc) | total out, transistors (dBm) | transistors lower / upper (dBc) |
 |---|---|---|---|---|
