@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work, and again after the first RF path was simulated. Each finding below gives its failing case, severity, fix and the run that covers it. The figures of R1 to R12 are from the CI run of the first cut of the whole circuit (``signoff run signoff/spurcal.toml`` in a clean clone, schematic). R11 onwards were found in the review of that first cut, and their figures come from the runs named in each row, on the schematic unless the row says extracted power stage. The README's results table has the figures of the latest CI run.
+The architecture was reviewed before design work, and again after the first RF path was simulated. Each finding below gives its failing case, severity, fix and the run that covers it. The figures of R1 to R12 are from the CI run of the first cut of the whole circuit (``signoff run signoff/spurcal.toml`` in a clean clone, schematic). R11 to R25 were found in the review of that first cut and R26 to R41 in the review of the corners, layout and model landing. Their figures come from the runs named in each row, on the schematic unless the row says extracted power stage. The README's results table has the figures of the latest CI run.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,58 @@ The architecture was reviewed before design work, and again after the first RF p
      - With reset released before the RF supply is up, the end checks can pass while the replica's mirror lacks headroom, and the search settles high.
      - The bias_ok hold of R16 and R17.
      - The bias_ok bench's late-RF rows: the search ends at the codes that main finds with the supplies up (doc/bias_ok.md). Met.
+   * - R26
+     - critical
+     - On a load line of about 215 ohm drain to drain, P1dB and the 5.5 V drain peak shared a vcas window of 10 to 30 mV, and the replica-made vcas of 1.72 V at ff_cold put P1dB at 7.65 dBm there.
+     - The output balun's primary at 0.68 of its inductance (158 ohm drain to drain at tt), CS and cascode arrays 440 um a side, the array at 7.5 uA/um (replica 200 um), and vcas from a generator shaped to the corners (doc/vcas_gen.md).
+     - The load and vcas sweep in doc/rf_design.md, section Load line and room (tools/load_sweep.py, schematic power stage, fixed vcas in design runs only), and the vcas margin runs in doc/vcas_gen.md. power at every corner in CI (README).
+   * - R27
+     - high
+     - tools/rf_design.py ran ngspice in its default mode, so its finding of a driver droop at ff_cold did not hold in sign-off's mode.
+     - Every design tool writes sign-off's start-up file into its run folder (tools/kit_corner.py), and the records of default-mode runs say so.
+     - The load sweep (power bench with trim searches in sign-off's settings) shows the ff_cold compression in the power stage, which a lower density cured (doc/rf_design.md). doc/rf_design.md's introduction marks the older tables.
+   * - R28
+     - high
+     - IMD3 at ss_hot held by 0.24 dB, and the lower product was 0.7 to 1.35 dB worse than the upper at every corner.
+     - The lower-product excess came from a 50 MHz ripple on the power-stage gate bias at the interstage centre tap; its MIM went from 30 to 100 um square (about 20 pF).
+     - Transistor two-tone at tt on copies of the circuit (doc/rf_design.md, section Lower IM3 product, doc/failures/centre_tap_beat.md): the excess fell from 1.14 to 0.12 dB. The model's imd3 at every corner in CI (README).
+   * - R29
+     - medium
+     - The two-tone level was set 10 dB below the input P1dB and landed at 5.57 to 6.51 dB of output back-off.
+     - Both two-tones set the tone so that the total output is 6 dB below P1dB on the table, confirmed on the transistors within 0.1 dB, and print the back-off reached.
+     - The model bench prints backoff_db and, at tt, backoff_transistor_db (6.000 and 6.037 dB at tt in its first run, doc/model.md).
+   * - R34
+     - medium
+     - iq_mismatch was 12.26 % of 15 % with no budget.
+     - The replica went from 150 to 200 um for the new density, which cuts its share by the square root of the area.
+     - iq_mismatch in CI (README). A per-pair budget is not yet made, so this stays open.
+   * - R35
+     - high
+     - The gm3 sweep held vcas at 2.2 V at every corner, and the power stage sat near its crossing at ff_cold.
+     - The sweep takes the circuit's own vcas at each corner from its bias operating point (tools/gm3_sweep.py), and the array runs at 7.5 uA/um.
+     - ``make gm3`` at all four corners (doc/gm3_bias.md).
+   * - R36
+     - medium
+     - The damping resistor called 1.2 kohm is 769 ohm at tt, and the fault patch's 35 um is 5.9 kohm, not 12 kohm.
+     - Values taken from an operating point of the kit device; records, netlist comment and patch corrected, and the damping chosen again on its true value.
+     - Operating point of res_high_po w = 2 um at every corner, in doc/rf_design.md section Interstage damping.
+   * - R38
+     - medium
+     - Records described an older circuit as the present one.
+     - Records rerun on the new circuit name their commit, and those not rerun say so at their top.
+     - See each record. Not every record was rerun (README).
+   * - R39
+     - medium
+     - The routes outside the drawn power stage carried no estimated load.
+     - 30 fF on gp, gn, pdp and pdn and 20 fF on irep in circuits/spurcal.spice.
+     - sparam, power and main in CI.
+   * - R30 to R33
+     - critical to medium
+     - With wire resistance extracted, ps_iq is 9.1 to 16.2 %; the drain buses and the vss ring carry four to five times the kit's current density; gate fingers are contacted at one end; p and n are not mirrored.
+     - vss on wide upper metal with taps and a spread replica, straps sized at 90 C, gates contacted at both ends, mirrored sides.
+     - Open. Not run here: the drawn stage has only taken the new finger counts (88 a side, 40 in the replica) so that LVS matches.
+   * - R37, R40, R41
+     - medium to low
+     - make test stops in a path with capitals; ideal parts remain on the reset path, in the startup and comparator decks and in ps_bias.sp; main_post has no tests and iq_temp keeps its own runner.
+     - As in the review.
+     - Open. Not run here. ps_bias.sp took N = 4.4, still typed in.
