@@ -4,7 +4,7 @@
 
 // cal_ctrl with its own bias model
 module logic_pair #(
-    parameter real PS_GAIN = 6.076
+    parameter real PS_GAIN = 9.915
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -95,7 +95,7 @@ module logic_tb;
     real  vrf_aux = VRF;
 
     // Typical pair, and pairs whose answers sit at and past the code ends.
-    // With PS_UNIT = 0.5, the search ends at floor(240 / gain).
+    // With PS_UNIT = 0.375 and N = 4.4, the search ends at floor(352 / gain).
     logic [5:0] code_ps, code_drv;
     logic       half_en, cal_done, cal_err, reg_dout, cmp, bias_ok;
     logic [1:0] trim_is;
@@ -125,11 +125,11 @@ module logic_tb;
             .half_en(extreme_half[K]), .cal_done(extreme_done[K]), .cal_err(extreme_err[K]), \
             .reg_dout(), .trim_is(), .cmp(), .bias_ok(), .iq_ps());
 
-    `EXTREME(0, 160.0)
-    `EXTREME(1, 480.0)
-    `EXTREME(2, 4.324324)
-    `EXTREME(3, 4.247788)
-    `EXTREME(4, 3.779528)
+    `EXTREME(0, 234.666667)
+    `EXTREME(1, 704.0)
+    `EXTREME(2, 6.342342)
+    `EXTREME(3, 6.230088)
+    `EXTREME(4, 5.543307)
 
     // Expected code (or -1) and the edge at which cal_err rises (or 0)
     function automatic int extreme_code(input int k);
@@ -313,7 +313,7 @@ module logic_tb;
         wait_cycles(250);
         expect_calibrated(DONE_CYCLES, "typical");
         found_code = code_ps;
-        check(found_code == 39, $sformatf("search found %0d, expected 39 from the model's tt gain", found_code));
+        check(found_code == 35, $sformatf("search found %0d, expected 35 from the model's tt gain", found_code));
 
         // Answers at the code ends and past them
         start_case("extremes");

@@ -1,4 +1,4 @@
-# Bias devices: follower loop gain and start-up at the locked corners
+# Bias devices: follower loop gain and start-up at the locked corners, and the supply currents
 # The design decks run with the ngspice settings of sign-off. Its
 # HSPICE-compatible mode gives other device currents than the default one,
 # and the bias devices are sized against the arrays in that mode.
@@ -15,3 +15,9 @@ bias-dev: $(SPICE_INIT)/.spiceinit
 		--build $(BIAS_DEV_BUILD)/loop --max ps_phase_lag_deg=120 --max drv_phase_lag_deg=120
 	SPICE_USERINIT_DIR=$(SPICE_INIT) python3 $(ROOT)/tools/corner_deck.py $(ROOT)/benches/bias_dev_startup.sp \
 		--build $(BIAS_DEV_BUILD)/startup --max startup_rep_us=5 --max startup_drv_us=5 --max step_settle_ns=100
+
+# Supply currents after calibration, codes held
+.PHONY: bias-current
+bias-current: $(SPICE_INIT)/.spiceinit
+	SPICE_USERINIT_DIR=$(SPICE_INIT) python3 $(ROOT)/tools/corner_deck.py $(ROOT)/benches/bias_current.sp \
+		--build $(BIAS_DEV_BUILD)/current --corner tt --corner ff_cold

@@ -5,24 +5,24 @@
 module spurcal_bias #(
     // Ratios of the schematic (circuits/idac6.spice, bias_ref.spice,
     // power_stage.spice, comparator.spice, spurcal.spice)
-    parameter real PS_UNIT = 0.5,
-    parameter real DRV_UNIT = 1.0,
-    parameter real N = 4.0,
+    parameter real PS_UNIT = 0.375,
+    parameter real DRV_UNIT = 0.175,
+    parameter real N = 4.4,
     parameter real M = 30.0,
 
-    // Stage current per DAC current. 6.076 puts the search at code 39 and
-    // the array at exactly N x M x iref, where main at tt found code 39 with
-    // 6.118 mA in the array and 5.513 mA in the driver at code 47
-    // (signoff sim main --corner tt --samples 0). The driver's 2.346 is
-    // that 5.513 mA over 47 DAC units.
-    parameter real PS_GAIN = 6.076,
-    parameter real DRV_GAIN = 2.346,
+    // Stage current per DAC current. 9.915 puts the search at code 35 and
+    // the array at exactly N x M x iref, where main at tt found code 35 with
+    // 6.726 mA in the array and 4.088 mA in the driver at code 43
+    // (signoff sim main --corner tt --samples 0). The driver's 10.87 is
+    // that 4.088 mA over 43 DAC units.
+    parameter real PS_GAIN = 9.915,
+    parameter real DRV_GAIN = 10.87,
 
     // Comparator, referred to iref (A), and its delays at tt (ns): a code
-    // step settles in 41 ns (make bias-dev) and the first decision takes
+    // step settles in 54 ns (make bias-dev) and the first decision takes
     // 44 ns (make comparator-check)
     parameter real CMP_OFFSET = 0.0,
-    parameter real BIAS_SETTLE = 41.0,
+    parameter real BIAS_SETTLE = 54.0,
     parameter real CMP_DELAY = 44.0,
 
     // vrf_aux detector: (vrf_aux - DETECT_VGS) / DETECT_R against iref / 5,

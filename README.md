@@ -53,7 +53,7 @@ The list that CI prints (signoff/pending) holds these rows, with their figures:
 
 ## Design records
 
-Design runs outside sign-off are recorded in doc/: the RF tuning, the damping and the IM3 budget (doc/rf_design.md), the transistor two-tone at each corner (doc/twotone.md, `make twotone`), the cascode-gate generator (doc/vcas_gen.md, `make vcas-ok`, `make vcas-switch`), the bias devices and the bias_ok hold (doc/bias_dev.md, doc/bias_ok.md, `make bias-dev`, `make vrf-detect`), the layout (doc/power_stage_layout.md, `make layout`), the model and its curves (doc/model.md, `make imd3-curve`, `make model-settle`), the logic, its flow and its supply current (doc/logic.md, doc/flow.md, `make logic-bench`, `make flow`, `make logic-current`), the datasheet curves (`make datasheet-plots`), the crossing runs (doc/crossings.md, `make crossings`), the gm3 sweep (doc/gm3_bias.md, `make gm3`) and the comparator checks (doc/comparator_check.md, `make comparator-check`, `make comparator-powerup`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
+Design runs outside sign-off are recorded in doc/: the RF tuning, the damping and the IM3 budget (doc/rf_design.md), the transistor two-tone at each corner (doc/twotone.md, `make twotone`), the cascode-gate generator (doc/vcas_gen.md, `make vcas-ok`, `make vcas-switch`), the bias devices, their supply currents and the bias_ok hold (doc/bias_dev.md, doc/bias_ok.md, `make bias-dev`, `make bias-current`, `make vrf-detect`), the layout (doc/power_stage_layout.md, `make layout`), the model and its curves (doc/model.md, `make imd3-curve`, `make model-settle`), the logic, its flow and its supply current (doc/logic.md, doc/flow.md, `make logic-bench`, `make flow`, `make logic-current`), the datasheet curves (`make datasheet-plots`), the crossing runs (doc/crossings.md, `make crossings`), the gm3 sweep (doc/gm3_bias.md, `make gm3`) and the comparator checks (doc/comparator_check.md, `make comparator-check`, `make comparator-powerup`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
 
 ## Block diagram
 

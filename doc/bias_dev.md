@@ -2,9 +2,11 @@
 
 Each stage's DAC current is turned into a gate voltage by a bias device, a copy of the stage's common-source device that the array mirrors. The copy is an nfet_01v8 at L = 0.15 um with 5 um fingers, as in the arrays, under an nfet_g5v0d10v5 cascode at L = 0.5 um of the same width, whose gate is at vcas. Both run at the array's current density, so the cascode's source, which is the copy's drain, sits near the array's CS drain at vcas minus the cascode's Vgs. The first cut used a diode-connected copy at Vds = Vgs (about 0.75 V) against the array's 0.98 V, and the output conductance of the short device then set a ratio of 7.30 for a width ratio of 6.25 that moved with temperature (R19 in the design review).
 
-A cascoded diode cannot be used as it stands, because its gate would have to sit above vcas minus a threshold while the CS gate wants 0.7 to 0.8 V. We therefore close a loop. The DAC current enters the cascode's drain (dac), and a follower from that node drives the CS gate (gate), which is also the bias line of the stage. If the DAC gives more current than the copy draws, dac rises, the follower lifts the gate and the copy draws more. The follower is a native nfet_03v3_nvt with a res_high_po in its source (rsh, length shift) and a second res_high_po of 10 um as its load (rld, about 70 uA), so dac sits at the native's Vgs plus gate x (1 + rsh/rld) above ground.
+A cascoded diode cannot be used as it stands, because its gate would have to sit above vcas minus a threshold while the CS gate wants 0.7 to 0.8 V. We therefore close a loop. The DAC current enters the cascode's drain (dac), and a follower from that node drives the CS gate (gate), which is also the bias line of the stage. If the DAC gives more current than the copy draws, dac rises, the follower lifts the gate and the copy draws more. The follower is a native nfet_03v3_nvt with a res_high_po in its source (rsh, length shift) and a second res_high_po of 40 um as its load (rld, about 13 kohm and 55 uA at tt), so dac sits at the native's Vgs plus gate x (1 + rsh/rld) above ground.
 
 The level shift is what makes the loop fit. The DAC output is a pfet cascode on vdd and loses 1 % of its current at about 1.30 V (ss_hot) to 1.36 V (ss_cold) with vdd at 1.62 V, while the bias cascode needs about 0.15 V above its source. An lvt follower alone put dac at 1.52 to 1.57 V at ss and a native one alone at 0.72 to 0.90 V, where the cascode was in triode (see the failure note). A 5 pF MIM capacitor on dac sets the dominant pole, and a 1.8 pF MIM capacitor across rsh keeps the resistor out of the loop at high frequency.
+
+The follower load is most of the block's own current. With rld at 10 um the two followers drew 0.44 mA from vdd, so rld is now 40 um and rsh grows with it (shift 23 and 17) to keep dac near 1.2 V at tt, where the 10 um load had it.
 
 ## Ports and instances
 
@@ -16,64 +18,69 @@ The level shift is what makes the loop fit. The DAC output is a pfet cascode on 
 | vcas | cascode gate |
 | vdd, vss | supplies |
 
-| instance | stage | w, nf | gate area | shift |
-|---|---|---|---|---|
-| xbdp | power stage | 100 um, 20 | 15 um2 | 3.5 (power-stage array 600 um, ratio 6) |
-| xbdd | driver | 70 um, 14 | 10.5 um2 | 1 (driver 160 um) |
+| instance | stage | w, nf | gate area | shift | mirror ratio | DAC input |
+|---|---|---|---|---|---|---|
+| xbdp | power stage | 90 um, 18 | 13.5 um2 | 23 | 1:9.8 (880 um of array) | 0.75 x iref (bias_ref xnmdp, 15 um) |
+| xbdd | driver | 15 um, 3 | 2.25 um2 | 17 | 1:10.7 (160 um) | 0.35 x iref (bias_ref xnmdd, 7 um) |
 
-The driver's gate sits about 0.1 V higher than the power stage's at a lower cascode source, so it needs less shift.
+The driver's copy is smaller than the 10 um2 that the DAC-fed bias devices should have for matching. We accept that because its mismatch only moves the driver current, which no row holds to within a few per cent, while the power stage's copy is calibrated out through the replica. The driver's DAC unit is 0.175 x iref, so the driver code of 43 at tt (power-stage code 35 plus OFFSET = 8) gives 0.37 mA of DAC current and 4.09 mA in the driver. That current is set by the whole-circuit gain at ss_hot rather than by the IM3 cancellation (doc/rf_design.md, section "IM3 budget and the driver").
+
+## Supply currents
+
+Operating point of spurcal_core at tt with the codes held at 35 (half cell on) and 43, cal_done high so the replica is off, from `make bias-current` (benches/bias_current.sp, schematic, sign-off's ngspice settings). The first column is commit a5f559f, the second the work tree of 2026-12-23.
+
+| supply or branch | a5f559f (mA) | now (mA) |
+|---|---|---|
+| vdd: power-stage DAC, input and output | 0.695 | 0.694 |
+| vdd: driver DAC, input and output | 2.218 | 0.385 |
+| vdd: both followers | 0.444 | 0.119 |
+| vdd: comparator, reference, vrf_aux detector and the rest | 0.152 | 0.152 |
+| vdd in all | 3.508 | 1.351 |
+| vrf_drv (driver) | 5.051 | 4.088 |
+| vrf_ps (power-stage array) | 6.729 | 6.724 |
+| vrf_aux | 0.288 | 0.288 |
+
+At ff_cold with the same codes vdd falls from 3.591 to 1.387 mA and vrf_drv from 5.392 to 4.374 mA, about 8 mW in all at 1.98 V and 3.6 V. Half of what vdd still carries is the power-stage DAC. Bringing vdd under 1 mA needs that mirror at about 1:15 (a 60 um copy with a 1.1 x iref DAC input), or the comparator's 75 uA switched off after calibration. Neither is done yet.
 
 ## Results
 
-All figures come from schematic runs made on 2026-12-23.
-
-Calibration at 27 C with the trim search of the RF benches, codes held, then the power-stage array current (vrf_ps) at -40 and 85 C, from `signoff sim signoff/spurcal.toml iq_temp --corner C --samples 0`. The target is N x M x iref = 6 mA, and iq_drift_pct is the worse of the two temperatures against it. The bench sets every temperature itself, so ss_hot and ss_cold differ only in name. It took 19.8 s of CPU at ss_cold.
-
-| corner | code | 27 C (mA) | -40 C (mA) | 85 C (mA) | iq_drift_pct |
-|---|---|---|---|---|---|
-| tt | 39 | 6.157 | 6.085 | 6.222 | 3.71 |
-| ss_hot, ss_cold | 40 | 6.030 | 5.952 | 6.071 | 1.19 |
-| ff_cold | 35 | 6.187 | 6.044 | 6.440 | 7.33 |
-
-For comparison, the diode-connected first cut gave 7.14, 6.31 and 5.99 mA at tt for -40, 27 and 85 C at a fixed DAC current (R19).
+All figures come from schematic runs on the work tree of 2026-12-23.
 
 Loop gain with the loop opened at sense (a 1 GH inductor closes it for DC and 1 F feeds the test signal), codes 40 with the half cell and 48, from `make bias-dev` (benches/bias_dev_loop.sp through tools/corner_deck.py).
 
 | corner | stage | dac (V) | gate (V) | DC loop gain (dB) | unity gain (MHz) | phase margin (deg) |
 |---|---|---|---|---|---|---|
-| tt | power stage | 1.189 | 0.754 | 36.2 | 191 | 84.8 |
-| tt | driver | 1.180 | 0.873 | 34.3 | 237 | 95.0 |
-| ss_hot | power stage | 1.246 | 0.771 | 38.2 | 146 | 87.0 |
-| ss_hot | driver | 1.245 | 0.897 | 27.9 | 151 | 108.0 |
-| ss_cold | power stage | 1.400 | 0.817 | 28.3 | 166 | 97.0 |
-| ss_cold | driver | 1.344 | 0.919 | 22.6 | 196 | 113.2 |
-| ff_cold | power stage | 1.105 | 0.712 | 28.0 | 288 | 83.5 |
-| ff_cold | driver | 1.074 | 0.810 | 26.1 | 342 | 95.1 |
+| tt | power stage | 1.193 | 0.750 | 40.6 | 148 | 76.7 |
+| tt | driver | 1.258 | 0.858 | 37.9 | 26.2 | 106.8 |
+| ss_hot | power stage | 1.217 | 0.755 | 37.9 | 116 | 77.6 |
+| ss_hot | driver | 1.294 | 0.868 | 36.0 | 19.6 | 110.8 |
+| ss_cold | power stage | 1.440 | 0.815 | 24.6 | 121 | 96.2 |
+| ss_cold | driver | 1.465 | 0.908 | 22.2 | 7.3 | 118.1 |
+| ff_cold | power stage | 1.155 | 0.726 | 40.3 | 205 | 77.4 |
+| ff_cold | driver | 1.211 | 0.829 | 34.4 | 29.1 | 106.3 |
 
-The DC loop gain is low because the DAC output resistance falls near its compliance. It does not set the accuracy, since the copy carries exactly the DAC current whatever dac settles at.
+The DC loop gain is low at ss_cold because the DAC output resistance falls near its compliance. It does not set the accuracy of the copy, which carries exactly the DAC current whatever dac settles at, but the DAC itself gives a little less current there. The driver's loop is slower than before because its copy runs at a tenth of the current, and it still settles well inside the SAR's step.
 
 Start-up from zero supplies (vdd, vrf and iref ramping in 1 us, codes held from the start, replica on) and a code step from 32 to 40 at 6 us, from the same `make bias-dev` (benches/bias_dev_startup.sp). Settling is counted from the end of the supply ramp to 1 % of the final current.
 
 | corner | replica settles (us) | driver settles (us) | step settles (ns) |
 |---|---|---|---|
-| tt | 2.09 | 2.46 | 41.0 |
-| ss_hot | 2.37 | 3.26 | 44.1 |
-| ss_cold | 4.01 | 3.78 | 20.8 |
-| ff_cold | 3.14 | 2.80 | 35.9 |
+| tt | 0 | 0.20 | 53.7 |
+| ss_hot | 0.02 | 0.19 | 56.3 |
+| ss_cold | 0.31 | 0.44 | 29.1 |
+| ff_cold | 0 | 0.19 | 48.3 |
 
-The loop itself settles in tens of nanoseconds, so the microseconds after power-up are the bias reference and vcas coming up. The SAR's step leaves two cycles (200 ns) for settling.
+The SAR's step leaves two cycles (200 ns) for settling. `make comparator-check` passes at the four corners with these sizes (decisions at +0.80 and -0.80 %, first decision 44 ns at tt).
 
-The whole circuit calibrates at every corner with the new bias devices, from `signoff sim signoff/spurcal.toml main --corner C --samples 0`. The codes now lie between 36 and 41, where the diode-connected devices gave 18 to 38 (README results), since the bias-device ratio no longer moves with the corner.
+The whole circuit, from `signoff sim signoff/spurcal.toml main --corner C --samples 0` (power stage extracted, other blocks schematic). iq_total is printed at tt only, because the logic core's current is simulated at that corner.
 
 | corner | code | cal_cycles | iq_error_pct | iq_total_ma | gain_db |
 |---|---|---|---|---|---|
-| tt | 39 | 97 | 2.80 | 15.81 | 28.24 |
-| ss_hot | 40 | 97 | 1.38 | 15.63 | 22.37 |
-| ss_cold | 41 | 97 | 1.76 | 15.62 | 26.39 |
-| ff_cold | 36 | 97 | 3.57 | 15.83 | 28.24 |
+| tt | 35 | 97.02 | 2.05 | 12.48 | 18.57 |
+| ss_hot | 37 | 97.02 | 0.99 | | 15.21 |
 
-The total quiescent current at tt is 15.81 mA against 14.07 mA for the first cut in the README's results. We have not yet split the difference by supply.
+`signoff sim signoff/spurcal.toml power --corner ff_cold --samples 0` gives P1dB 12.66 dBm and PAE 17.16 % at 3.6 V, with code 32 and tank code 3. main at ss_cold and ff_cold, and iq_temp, were not run with these sizes.
 
 ## Limits and open points
 
-At ff_cold the power-stage current still rises by 4.1 % from 27 to 85 C. The array's cascodes sit at vrf (3.6 V at that corner) and the bias cascode near 1.1 V, and the thick device's drain-induced barrier lowering puts the array's CS drain 0.12 to 0.18 V above the copy's there. At ss the DAC gives about 1 % less current at -40 C, where dac reaches 1.40 V. Both stay inside the specification's 10 %, with the 27 C quantisation error included. The driver's current over temperature is not a row. The design decks run with sign-off's ngspice settings, because the default mode gives other currents. In a single-device operating point made while designing (not kept), one nfet_01v8 of 96 um at 0.75 V of gate and 1 V of drain drew 1.168 mA in the default mode and 0.953 mA in sign-off's at tt.
+The driver's dac reaches 1.465 V at ss_cold, close to the DAC's compliance at 1.62 V of vdd, where its loop gain is 22 dB. A shorter driver shift would lower it at the cost of the cascode's margin at tt. At ff_cold the power-stage current rose by 4.1 % from 27 to 85 C in the last iq_temp run (power-stage array of 600 um), because the array's cascodes sit at vrf and the thick device's drain-induced barrier lowering puts the array's CS drain above the copy's. That run has not been repeated. The design decks run with sign-off's ngspice settings, because the default mode gives other currents. In a single-device operating point made while designing (not kept), one nfet_01v8 of 96 um at 0.75 V of gate and 1 V of drain drew 1.168 mA in the default mode and 0.953 mA in sign-off's at tt.

@@ -66,31 +66,27 @@ A first size of 0.19 pF a step was too small. The search then chose code 0 at bo
 
 ## IM3 budget and the driver
 
-The driver is biased above the gm3 zero crossing and the power stage below it. At 6 dB back-off the driver should compress by as much as the power stage expands. With the damped interstage at tt the power stage expands by about 0.4 dB by P1dB - 6 dB while the driver compresses by about 0.2 dB (the table below), so the driver still carries only a small part of the cancellation.
+The driver is biased above the gm3 zero crossing and the power stage below it, so at 6 dB back-off the driver's compression takes back part of the power stage's expansion. With the 160 ohm output balun the power stage expands by 0.46 to 0.63 dB at -12 dBm of input at tt, while the driver compresses by only 0.09 to 0.18 dB at 2.26 to 3.27 mA (the sweeps named below). The driver therefore carries a small share of the cancellation, and we bias it at the least current that keeps that share and the gain.
 
-Per-stage AM-AM and AM-PM at tt against the lowest level, from `python3 tools/rf_design.py sweep --corner tt --step 3` on the committed circuit (schematic power stage, small-signal gain 20.44 dB, P1dB 14.18 dBm at -5.27 dBm of input). The driver column is its drain against the source, the gate column the power-stage gates against the source, and the power-stage column the output against its gates.
+The table is the transistor two-tone at tt against the driver current. The first row is the previous bias (a 70 um copy fed from 2 x iref). For the next five the copy is 15 um (1:10.7) with its DAC fed from 0.25 x iref, and the driver code offset is swept, so the driver runs at 2.26 to 3.27 mA. The last row is the bias that was kept, the same copy fed from 0.35 x iref at the offset of 8. The input per tone is set from each run's small-signal gain, so that every row has about 5.45 and 5.9 dBm per tone, which is 6 dB below the previous circuit's P1dB of 14.16 dBm in total.
 
-| input (dBm) | output (dBm) | driver (dB, deg) | gates (dB, deg) | power stage (dB, deg) | whole (dB, deg) |
-|---|---|---|---|---|---|
-| -18 | 2.50 | -0.06, 0.59 | -0.07, 0.61 | +0.13, 0.54 | +0.05, 1.15 |
-| -15 | 5.55 | -0.10, 1.25 | -0.13, 1.30 | +0.24, 1.15 | +0.11, 2.45 |
-| -12 | 8.66 | -0.16, 2.38 | -0.20, 2.52 | +0.41, 2.14 | +0.21, 4.65 |
-| -9 | 11.69 | -0.24, 3.84 | -0.31, 4.11 | +0.56, 3.20 | +0.25, 7.31 |
-| -6 | 13.92 | -0.42, 5.42 | -0.51, 5.84 | -0.01, 3.82 | -0.52, 9.66 |
+| driver bias | offset | driver code | driver (mA) | small-signal gain (dB) | input per tone (dBm) | output per tone (dBm) | IMD3 lower / upper (dBc) |
+|---|---|---|---|---|---|---|---|
+| 70 um copy, 2 x iref | 8 | 43 | 5.05 | 20.00 | -14.85 | 5.46 / 5.89 | -30.73 / -29.72 |
+| 15 um copy, 0.25 x iref | 0 | 35 | 2.26 | 16.30 | -11.14 | 5.60 / 6.03 | -29.96 / -28.66 |
+| 15 um copy, 0.25 x iref | 4 | 39 | 2.51 | 16.89 | -11.73 | 5.52 / 5.95 | -30.31 / -29.15 |
+| 15 um copy, 0.25 x iref | 8 | 43 | 2.77 | 17.39 | -12.23 | 5.48 / 5.91 | -30.51 / -29.46 |
+| 15 um copy, 0.25 x iref | 12 | 47 | 3.02 | not swept | -12.67 | 5.45 / 5.88 | -30.63 / -29.64 |
+| 15 um copy, 0.25 x iref | 16 | 51 | 3.27 | 18.22 | -13.06 | 5.44 / 5.87 | -30.70 / -29.74 |
+| 15 um copy, 0.35 x iref | 8 | 43 | 4.09 | not swept | -14.00 | 5.48 / 5.91 | -30.74 / -29.80 |
 
-The phase at the power-stage gates moves by about 4.5 degrees by 3 dB below the input P1dB, against the aim of about 1 degree, and most of it is already at the driver's drain, the other winding of the same interstage. The gate-phase row of our own stays pending with that figure.
+Runs are `python3 tools/rf_design.py twotone --pin P --offset N --root R --build DIR` with SPICE_USERINIT_DIR pointing at a .spiceinit with sign-off's settings (as mk/bias_dev.mk writes it), where R is a copy of commit a5f559f for the first row and of the work tree of 2026-12-23 for the others. Every block is a schematic, and the power-stage code is 35 with tank code 2. The small-signal gains come from `twotone --step 3 --offset N` on the same copies. Those sweeps stop with no P1dB, because with the smaller driver the circuit has not compressed by 1 dB at -3 dBm of input, the last level of the sweep. The driver currents come from operating points with the codes held (benches/bias_current.sp).
 
-The two-tone hardly moves with the driver's bias. At a fixed input of -15.2 dBm per tone at tt, changing the driver code offset from 0 to 16 (driver DAC current 1.6 to 2.4 mA) moves the worse sideband from -31.17 to -30.45 dBc:
+Note that the rows differ by up to 0.16 dB in output, and IMD3 moves by 2 dB per dB of output. Taken at equal output, the worse sideband improves by 0.8 dB from 2.26 to 3.27 mA and by less than 0.15 dB beyond that, so the driver's share is kept from about 3 mA (offset 12 of the 0.25 x iref unit lies 0.2 dB from the best). The current is set higher by the gain. With the 0.25 x iref unit, main at ss_hot gave 13.33 dB against the 14 dB row (driver 2.83 mA there), so the unit was raised to 0.35 x iref and OFFSET stays 8. Main then gives 18.57 dB at tt and 15.21 dB at ss_hot, with 4.09 and 4.16 mA in the driver.
 
-| driver code offset | output per tone (dBm) | IMD3 lower / upper (dBc) |
-|---|---|---|
-| 0 | 4.22 / 4.89 | -33.08 / -31.17 |
-| 4 | 4.67 / 5.34 | -32.74 / -30.90 |
-| 8 | 5.04 / 5.73 | -32.48 / -30.70 |
-| 12 | 5.37 / 6.06 | -32.26 / -30.55 |
-| 16 | 5.65 / 6.34 | -32.07 / -30.45 |
+The worse sideband at tt is now -29.8 dBc in the transistor two-tone, where doc/twotone.md, recorded with the earlier output balun, has -33.51 dBc. The lower balun impedance raised it, and the driver's bias barely moves it. The IMD3 row is judged on the model, which has not been rebuilt for these circuits.
 
-Run: `python3 tools/rf_design.py twotone --pin -15.2 --offset N --build DIR` on the committed circuit (schematic power stage). The improvement over the first cut comes from the lower AM-PM, not from a cancellation that the driver's bias controls. Making the driver's term count needs a driver closer to its own crossing or a smaller driver at a higher density, which changes the driver's bias device and DAC and is the next step.
+With the driver at 2.77 mA the phase at the power-stage gates still moves by 4.3 degrees at -6 dBm of input, and most of it is already at the driver's drain (3.9 degrees), the other winding of the same interstage. The gate-phase row of our own stays pending with that figure.
 
 ## Two-tone over corners
 
