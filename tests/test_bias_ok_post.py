@@ -14,6 +14,13 @@ import meas  # noqa: E402
 
 VDD = 1.8
 TONE = 2.5e9
+# The records below are made for a 6 mA target, N = 4 and M = 30.
+CASE_N = 4.0
+
+
+@pytest.fixture(autouse=True)
+def case_ratio(monkeypatch):
+    monkeypatch.setattr(bias_ok_post.ratios, "n_ratio", lambda: CASE_N)
 
 
 def step(t, at, high=VDD):

@@ -3,6 +3,7 @@
 import sys
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -11,6 +12,15 @@ import iq_temp  # noqa: E402
 import meas  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+
+# The stored logs were made for a 6 mA target, N = 4 and M = 30.
+CASE_N = 4.0
+
+
+def setUpModule():
+    patch = mock.patch.object(iq_temp.ratios, "n_ratio", return_value=CASE_N)
+    patch.start()
+    unittest.addModuleCleanup(patch.stop)
 
 
 def figures(name):
