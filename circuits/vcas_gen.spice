@@ -1,31 +1,33 @@
-* spurcal vcas_gen: RF cascode gate from a replica of the power stage at its compression current
+* spurcal vcas_gen: RF cascode gate from a thick pfet diode and a poly resistor
 * Multi-finger devices have shared diffusion (ad/as = 0.15 um x W, pd/ps = W + 0.3 um x nf);
 * single fingers have 0.29 um of diffusion each side.
 
 .subckt vcas_gen ivcas vrf_aux vdd vss vcas vcas_ok
 
 * current mirror on vrf_aux, 12.5 uA a finger
-xpdio ivcas ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=3 as=3 pd=21.2 ps=21.2 $ takes the iref copy, 50 uA
-xpmain1 vrep ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=3 as=3 pd=21.2 ps=21.2 $ 50 uA a replica finger
-xpmain2 vrep ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=3 as=3 pd=21.2 ps=21.2
-xpmain3 vrep ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=3 as=3 pd=21.2 ps=21.2
-xpref nref ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 12.5 uA comparator tail
+* L = 4 um keeps the mirror's output current within 1% from 3.0 to 3.6 V.
+xpdio ivcas ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=12 as=12 pd=81.2 ps=81.2 $ takes the iref copy, 50 uA
+xpmain1 vrep ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=12 as=12 pd=81.2 ps=81.2
+xpmain2 vrep ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=12 as=12 pd=81.2 ps=81.2
+xpmain3 vrep ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=12 as=12 pd=81.2 ps=81.2
+xpref nref ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 12.5 uA comparator tail
 
-* replica of one array side, W/208, at about 100 uA/um
-* The cascode copy is a diode, so vrep is its Vgs at the compression density plus the
-* triode drop of the CS copy at full gate drive. The array compresses when its peak current
-* needs more than that. Fingers are single instances because the kit's ss models reject
-* nfet_01v8 with nf > 1 at this finger width.
-xrca1 vrep vrep rcs vss sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.139 as=0.139 pd=1.54 ps=1.54 $ cascode copy
-xrca2 vrep vrep rcs vss sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.139 as=0.139 pd=1.54 ps=1.54
-xrca3 vrep vrep rcs vss sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.139 as=0.139 pd=1.54 ps=1.54
-xrcs1 rcs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 ad=0.139 as=0.139 pd=1.54 ps=1.54 $ CS copy, gate at full drive
-xrcs2 rcs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 ad=0.139 as=0.139 pd=1.54 ps=1.54
-xrcs3 rcs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15 ad=0.139 as=0.139 pd=1.54 ps=1.54
+* level stack, 150 uA
+* The pfet diode runs at 30 uA/um, where its Vsg rises with temperature and falls at the
+* fast corner about as the power stage's vcas window does. Its well is tied to its source,
+* so it has no body effect. The resistor sets the level and adds the resistor corner.
+xprd pmid pmid vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrlev pmid vss vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ about 1 kohm
+
+* vrf compensation
+* The iref copy from bias_ref rises about 1% from vrf 3.0 to 3.6 V. This device, gated from
+* the mirror's diode node, takes a few microamperes more from vrep as vrf rises, so vcas
+* falls slightly with vrf instead.
+xnvrf vrep ivcas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * series resistor to the decoupled vcas
 * It carries only the decoupling cap's charging current, so vrep - vcas shows how far vcas
-* still has to go, with no copy of the replica to mismatch against.
+* still has to go, with no copy of the stack to mismatch against.
 xrser vrep vcas vss sky130_fd_pr__res_high_po_0p35 l=6 $ about 5 kohm, vcas settles in under 1 us
 
 * settle comparator, okx high once vcas is within about 2% of vrep

@@ -8,8 +8,12 @@ a voltage source. The fixed vcas exists in these design runs only. The
 power bench then runs as in sign-off, trim searches included, with the
 schematic power stage and sign-off's ngspice settings.
 
+The design-only --trim option moves the cascode gate generator's output
+instead: a source in series with the bottom of its level stack shifts vrep
+and vcas together, so vcas_ok and the calibration run as they would.
+
 Usage: python3 tools/load_sweep.py --build DIR --corner C [--corner C] --vrf V
-       --primary 1.0,0.7 --width 1.0,1.2 --mim 15,22 --vcas 2.0,2.1 [--jobs N]
+       --primary 1.0,0.7 --width 1.0,1.2 --mim 15,22 --vcas 2.0,2.1 [--trim -0.05,0.05] [--jobs N]
 """
 
 import argparse
@@ -78,6 +82,15 @@ def fixed_vcas(text, vcas):
     return text.replace(old, f"xvcg ivcas vrf_aux vdd vss vcas_free vcas_ok vcas_gen\nvvcas_design vcas vss {vcas:g}")
 
 
+def trim_generator(text, trim):
+    """The generator's level stack ends on a source of trim volts instead of vss."""
+    pattern = r"^(xrlev pmid) vss (vss .*)$"
+    if not re.search(pattern, text, flags=re.MULTILINE):
+        raise SystemExit("load_sweep: level resistor not found in vcas_gen.spice")
+    return re.sub(pattern, lambda m: f"{m.group(1)} vtrim {m.group(2)}\nvvcas_trim vtrim vss {trim:g}",
+                  text, flags=re.MULTILINE)
+
+
 def drain_probe(text):
     """A differential AC current into the power-stage drains, for the load seen there."""
     anchor = "xps gp gn pdp pdn"
@@ -94,7 +107,7 @@ def shift_code(text, shift):
     return text.replace(anchor, f"let code = code + {shift}\n{anchor}")
 
 
-def prepare(folder, primary, width, mim, vcas, probe=False, shift=0, replica=0):
+def prepare(folder, primary, width, mim, vcas, probe=False, shift=0, replica=0, trim=0):
     copy = folder / "root"
     if copy.exists():
         shutil.rmtree(copy)
@@ -106,6 +119,9 @@ def prepare(folder, primary, width, mim, vcas, probe=False, shift=0, replica=0):
     if replica:
         stage = scale_replica(stage, replica)
     (circuits / "power_stage.spice").write_text(stage)
+    if trim:
+        generator = circuits / "vcas_gen.spice"
+        generator.write_text(trim_generator(generator.read_text(), trim))
     top = (circuits / "spurcal.spice").read_text()
     if vcas > 0:
         top = fixed_vcas(top, vcas)
@@ -119,12 +135,12 @@ def prepare(folder, primary, width, mim, vcas, probe=False, shift=0, replica=0):
 
 
 def run_one(job):
-    corner, vrf, primary, width, mim, vcas, build, init, bench, shift, replica = job
+    corner, vrf, primary, width, mim, vcas, build, init, bench, shift, replica, trim = job
     name = (f"{bench}_{corner}_v{vrf:g}_p{primary:g}_w{width:g}_m{mim:g}_c{vcas:g}" + (f"_s{shift}" if shift else "")
-            + (f"_r{replica:g}" if replica else ""))
+            + (f"_r{replica:g}" if replica else "") + (f"_t{trim:g}" if trim else ""))
     folder = build / name
     folder.mkdir(parents=True, exist_ok=True)
-    copy = prepare(folder, primary, width, mim, vcas, probe=bench == "zout", shift=shift, replica=replica)
+    copy = prepare(folder, primary, width, mim, vcas, probe=bench == "zout", shift=shift, replica=replica, trim=trim)
     script = (
         "import os, sys\n"
         f"sys.path.insert(0, {str(copy / 'tools')!r})\n"
@@ -180,6 +196,8 @@ def main():
     parser.add_argument("--shift", type=lambda text: [int(v) for v in text.split(",")], default=[0],
                         help="power-stage code shifts from the trim code")
     parser.add_argument("--replica", type=float, default=0, help="replica width in um (0 keeps it)")
+    parser.add_argument("--trim", type=numbers, default=[0.0],
+                        help="shifts of the generator's vcas in V, design runs only (0 keeps it)")
     args = parser.parse_args()
 
     build = args.build.resolve()
@@ -187,9 +205,9 @@ def main():
     init.mkdir(parents=True, exist_ok=True)
     (init / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    jobs = [(corner, args.vrf, primary, width, mim, vcas, build, init, args.bench, shift, args.replica)
-            for corner, (primary, mim), width, vcas, shift in itertools.product(
-                args.corner, zip(args.primary, args.mim), args.width, args.vcas, args.shift)]
+    jobs = [(corner, args.vrf, primary, width, mim, vcas, build, init, args.bench, shift, args.replica, trim)
+            for corner, (primary, mim), width, vcas, shift, trim in itertools.product(
+                args.corner, zip(args.primary, args.mim), args.width, args.vcas, args.shift, args.trim)]
     with ThreadPoolExecutor(args.jobs) as pool:
         for name, line in pool.map(run_one, jobs):
             print(f"{name}: {line}", flush=True)
