@@ -24,7 +24,7 @@ import tones  # noqa: E402
 from gm3_sweep import read_sweep, zero_crossing  # noqa: E402
 from meas import envelope  # noqa: E402
 
-LEVELS_DBM = np.arange(-27.0, -2.0, 1.5)
+LEVELS_DBM = np.arange(-27.0, 2.0, 1.5)
 HOLD = 5e-9
 MODEL = [ROOT / "model" / "spurcal_model.sv", ROOT / "model" / "twotone_tb.sv"]
 ENVELOPE_OFFSETS = [-3 * tones.GRID, -tones.GRID, tones.GRID, 3 * tones.GRID]
@@ -35,7 +35,7 @@ SAVES = "v(rf_out) v(srcp) v(srcn) v(xdut.vcas) i(vvps) v(reference) v(carrier)"
 # The driver is off and a current between its drains drives the interstage,
 # as the driver's cascodes do. A level is the power that the current's
 # amplitude would give in 50 ohm.
-REFERENCE_LEVELS_DBM = np.arange(-30.0, -2.0, 1.5)
+REFERENCE_LEVELS_DBM = np.arange(-30.0, 2.0, 1.5)
 GM3_DECK = ROOT / "benches" / "gm3_sweep.sp"
 GM3_VCAS = np.round(np.arange(1.5, 2.65, 0.1), 2)
 ARRAY_WIDTH = ratios.widths(ROOT / "circuits" / "power_stage.spice", r"xcs[pn]") * 1e-6
