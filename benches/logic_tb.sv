@@ -95,7 +95,7 @@ module logic_tb;
     real  vrf_aux = VRF;
 
     // Typical pair, and pairs whose answers sit at and past the code ends.
-    // With PS_UNIT = 0.375 and N = 4.4, the search ends at floor(352 / gain).
+    // With PS_UNIT = 0.5 and N = 5.87, the search ends at floor(352 / gain).
     logic [5:0] code_ps, code_drv;
     logic       half_en, cal_done, cal_err, reg_dout, cmp, bias_ok;
     logic [1:0] trim_is;

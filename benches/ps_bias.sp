@@ -53,7 +53,7 @@ if i_array < 1m
   echo "ps_bias: the array carries no current"
   quit 1
 end
-let n_ratio = 4.4
+let n_ratio = 5.866667
 let iq_error = 100 * abs(i_array - n_ratio * i_replica) / (n_ratio * i_replica)
 let i_array_ma = i_array * 1e3
 let v_irep = v(irep)

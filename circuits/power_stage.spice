@@ -3,9 +3,9 @@
 
 .subckt power_stage gp gn dp dn vcas ibias irep cal_done cal_done_n vaux vss
 
-* common-source array, 4.4 x replica width
+* common-source array, 5.87 x replica width
 * 440 um a side carries the peak current of 13 dBm into the 160 ohm load at a
-* cascode gate near 1.85 V.
+* cascode gate near 2.0 V.
 xcsp sp gp vss vss sky130_fd_pr__nfet_01v8 w=440 l=0.15 nf=88 ad=66 as=66 pd=466.4 ps=466.4
 xcsn sn gn vss vss sky130_fd_pr__nfet_01v8 w=440 l=0.15 nf=88 ad=66 as=66 pd=466.4 ps=466.4
 
@@ -13,10 +13,10 @@ xcsn sn gn vss vss sky130_fd_pr__nfet_01v8 w=440 l=0.15 nf=88 ad=66 as=66 pd=466
 xcap dp vcas sp vss sky130_fd_pr__nfet_g5v0d10v5 w=440 l=0.5 nf=88 ad=66 as=66 pd=466.4 ps=466.4
 xcan dn vcas sn vss sky130_fd_pr__nfet_g5v0d10v5 w=440 l=0.5 nf=88 ad=66 as=66 pd=466.4 ps=466.4
 
-* replica, 200 um (30 um2 of gate area): 30 x iref in it puts the array at
-* 7.5 uA/um, below the gm3 zero crossing with room at ff_cold
-xrcs rs ibias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30 as=30 pd=212 ps=212
-xrca irep rcg rs vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=30 as=30 pd=212 ps=212
+* replica, 150 um for 22 um2 of gate area: 30 x iref in it puts the array at
+* 10 uA/um, where the IM3 of both stages balances at 6 dB back-off
+xrcs rs ibias vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=22.5 as=22.5 pd=159.0 ps=159.0
+xrca irep rcg rs vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.5 nf=30 ad=22.5 as=22.5 pd=159.0 ps=159.0
 
 * replica cascode gate: series switch from vcas, shunt to vss once calibrated
 * vcas is a weak node, so nothing here may draw DC current from it. The series

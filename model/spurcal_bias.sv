@@ -5,16 +5,17 @@
 module spurcal_bias #(
     // Ratios of the schematic (circuits/idac6.spice, bias_ref.spice,
     // power_stage.spice, comparator.spice, spurcal.spice)
-    parameter real PS_UNIT = 0.375,
+    parameter real PS_UNIT = 0.5,
     parameter real DRV_UNIT = 0.175,
-    parameter real N = 4.4,
+    parameter real N = 5.866667,
     parameter real M = 30.0,
 
     // Stage current per DAC current. 9.915 puts the search at code 35 and
-    // the array at exactly N x M x iref, where main at tt found code 35 with
-    // 6.726 mA in the array and 4.088 mA in the driver at code 43
-    // (signoff sim main --corner tt --samples 0). The driver's 10.87 is
-    // that 4.088 mA over 43 DAC units.
+    // the array at exactly N x M x iref. It comes from main at tt with a
+    // 200 um replica and a 0.375 unit (code 35, 6.726 mA in the array, and
+    // 4.088 mA in the driver at code 43, signoff sim main --corner tt
+    // --samples 0); the 150 um replica and the 0.5 unit keep N x M / PS_UNIT,
+    // so the same gain holds. The driver's 10.87 is 4.088 mA over 43 units.
     parameter real PS_GAIN = 9.915,
     parameter real DRV_GAIN = 10.87,
 

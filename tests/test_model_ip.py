@@ -65,7 +65,7 @@ def test_calibrates_then_amplifies(tmp_path):
     assert (done, err, trim) == ("1", "0", "2")
     assert float(out) == pytest.approx(0.1, rel=1e-3)
     # N x M x iref, 6 mA, within half an LSB
-    assert float(iq_ps) == pytest.approx(6.6e-3, rel=0.03)
+    assert float(iq_ps) == pytest.approx(8.8e-3, rel=0.03)
     assert float(iq_drv) > 0.5 * float(iq_ps)
 
 

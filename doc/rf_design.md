@@ -11,9 +11,9 @@ We now run the output balun's primary at 0.68 of its first inductance (1.27 nH a
 Two more changes came out of the same sweep:
 
 - At the first widths (300 um a side) the lower load needed vcas near 2.35 V for 13 dBm at ss_hot and ff_cold, so the arrays were widened to 440 um a side. The gate capacitance that this adds replaced the interstage's fixed gate MIMs (10.5 um square), and the trim codes are again 2 at tt, 1 at the cap-high corners and 3 at ff_cold.
-- At ff_cold the power stage compressed from small signal on, 0.44 dB by -15 dBm of input, at any vcas. Holding the code 6 below the trim code (about 8.4 uA/um in place of 10) took its P1dB from 12.63 to 15.90 dBm at vcas 2.15 V and 12 below to 17.56 dBm. The stage sat too near its gm3 zero crossing there, so the replica was widened from 150 to 200 um. 30 x iref in the replica now puts the array at 7.5 uA/um (6.6 mA) at every corner, and the corners' P1dB at a fixed vcas lie within about 2.5 dB of each other.
+- At ff_cold the power stage compressed from small signal on, 0.44 dB by -15 dBm of input, at any vcas. Holding the code 6 below the trim code (about 8.4 uA/um in place of 10) took its P1dB from 12.63 to 15.90 dBm at vcas 2.15 V, and 12 below to 17.56 dBm. The stage sits too near its gm3 zero crossing there. A lower density, however, costs IMD3 at every corner (section "Density against IMD3" below), so the array stays at 10 uA/um and P1dB at ff_cold stays short.
 
-The sweep runs the power bench with its trim searches, on copies of circuits/ with the change, vcas from a voltage source (in these design runs only) and the schematic power stage, in sign-off's ngspice settings: `python3 tools/load_sweep.py --build DIR --corner C --vrf V --primary 0.68 --mim 20.5 --width 1.5 --replica 200 --vcas 1.85,2.0,2.15` (450 um a side, before the interstage was re-centred). P1dB (dBm), PAE (%) and drain peak (V):
+The sweep runs the power bench with its trim searches, on copies of circuits/ with the change, vcas from a voltage source (in these design runs only) and the schematic power stage, in sign-off's ngspice settings: `python3 tools/load_sweep.py --build DIR --corner C --vrf V --primary 0.68 --mim 20.5 --width 1.5 --replica 200 --vcas 1.85,2.0,2.15` (450 um a side, a 200 um replica, so the array at 7.5 uA/um, before the interstage was re-centred). P1dB (dBm), PAE (%) and drain peak (V):
 
 | corner, vrf | vcas 1.85 V | 2.0 V | 2.15 V |
 |---|---|---|---|
@@ -25,9 +25,21 @@ The sweep runs the power bench with its trim searches, on copies of circuits/ wi
 | ss_cold, 3.6 V | 13.18, 17.2, 4.97 | 15.09, 22.2, 5.31 | 16.64, 27.2, 5.65 |
 | ff_cold, 3.6 V | 13.43, 18.1, 5.14 | 15.22, 23.4, 5.50 | 16.39, 27.4, 5.77 |
 
-Read against the rows (P1dB and PAE at each corner's own supply, the drain peak at 3.6 V), the vcas that meets the locked limits lies in about 1.68 to 1.98 V at tt, 1.74 to 2.0 V at ff_cold, 1.79 to 2.07 V at ss_cold and 1.93 to 2.25 V at ss_hot. For our aim of 13 dBm and a 5.3 V peak the windows are about 1.78 to 1.89, 1.81 to 1.91, 1.87 to 2.0 and 2.0 to 2.17 V. A vcas of 1.83, 1.86, 1.93 and 2.08 V then keeps 50 mV either way inside the locked limits at every corner. No single voltage does that, so vcas comes from a generator that is higher at the slow corners and highest at ss_hot (doc/vcas_gen.md).
+At 7.5 uA/um, read against the rows (P1dB and PAE at each corner's own supply, the drain peak at 3.6 V), the vcas that meets the locked limits lies in about 1.68 to 1.98 V at tt, 1.74 to 2.0 V at ff_cold, 1.79 to 2.07 V at ss_cold and 1.93 to 2.25 V at ss_hot. For our aim of 13 dBm and a 5.3 V peak the windows are about 1.78 to 1.89, 1.81 to 1.91, 1.87 to 2.0 and 2.0 to 2.17 V. A vcas of 1.83, 1.86, 1.93 and 2.08 V then keeps 50 mV either way inside the locked limits at every corner. No single voltage does that, so vcas comes from a generator that is higher at the slow corners (doc/vcas_gen.md).
 
 The same sweep at the first widths and replica (300 um a side, 150 um replica, 10 uA/um) is kept for comparison. At vrf 3.6 V, P1dB at 1.9, 2.05, 2.2 and 2.35 V was 10.77, 12.42, 13.84 and 14.94 dBm at tt, and 7.42, 9.05, 10.92 and 12.50 dBm at ff_cold, where the gain drooped from small signal on.
+
+## Density against IMD3
+
+The density that the calibration sets decides between P1dB at ff_cold and IMD3. The same circuit (new balun, 440 um arrays, the generator of doc/vcas_gen.md, the 1:10.7 driver mirror and the 20 pF centre tap) was run with three replica widths, which put 30 x iref at three densities. `signoff sim signoff/spurcal.toml model --corner C --samples 0` and `... power --corner ff_cold --samples 0`, extracted power stage. The 200 um row ran on commits 59f2368 and fd8554d (the latter only widens the sweeps to +1.5 dBm of input), the other rows on copies of 59f2368 with the sweeps of fd8554d and the replica and the power-stage DAC input (bias_ref xnmdp) changed:
+
+| replica (um) | density (uA/um) | model IMD3 tt (dBc) | model IMD3 ss_hot (dBc) | P1dB ff_cold (dBm) | PAE ff_cold (%) |
+|---|---|---|---|---|---|
+| 150 | 10 | -31.73 | -30.94 | 9.07 | 10.0 |
+| 170 | 8.8 | | -29.71 | 11.14 | 14.0 |
+| 200 | 7.5 | -28.51 | -27.77 | 13.58 | 19.9 |
+
+At 7.5 uA/um the model's IMD3 was also -28.38 dBc at ss_cold and -29.67 dBc at ff_cold, so every corner failed the specification's -30 dBc. The AM-AM at ss_hot then expands by 1.14 dB before it compresses, with 17 degrees of AM-PM. The driver cannot cancel that much: its current moves IMD3 at tt by about 1 dB between 2.3 and 5 mA (section "IM3 budget and the driver"). No single density serves both rows, so we keep 10 uA/um, which holds the specification's headline row, and P1dB and PAE at ff_cold stay on the pending list. A target that follows the zero crossing with the corner (lower at ff_cold, higher at ss_hot) would serve both, and is not built (doc/failures/density_imd3_p1db.md).
 
 ## Interstage damping
 

@@ -36,7 +36,7 @@ vcas_ok only tells that vcas has settled to the present reference. A reference t
 
 ## Results
 
-Figures are from the work tree of 2026-12-23 with ngspice 45 in sign-off's mode (one thread, HSPICE compatibility).
+Figures are from the work tree of 2026-12-23 with ngspice 45 in sign-off's mode (one thread, HSPICE compatibility). The power and margin runs below were made with a 200 um replica, so with the array at 7.5 uA/um (commit 3d8fff0). The landed circuit went back to 10 uA/um for IMD3, and there P1dB at ff_cold is 9.07 dBm with this generator (doc/rf_design.md, section Density against IMD3). The README has the figures of the landed circuit.
 
 The vcas table above comes from `make vcas-switch` with SPICE_USERINIT_DIR pointing at sign-off's start-up file (own vrf, schematic), and the 3.0 and 3.6 V columns from operating points of bias_ref and vcas_gen alone at each corner (design decks, not kept).
 
@@ -49,7 +49,7 @@ Power bench, `signoff sim signoff/spurcal.toml power --corner C --samples 0`, ex
 | ss_cold | 2.016 | 14.80 | 23.8 | 15.17 | 5.30 |
 | ff_cold | 1.827 | 14.53 | 21.0 | 14.53 | 5.36 |
 
-Every corner meets P1dB, PAE and the drain peak. `signoff sim signoff/spurcal.toml startup --corner ss_cold --samples 0` gives vcas_settle_us of 0.45 us after a 1 us supply ramp and 0 after a 100 us ramp.
+At 7.5 uA/um every corner meets P1dB, PAE and the drain peak. `signoff sim signoff/spurcal.toml startup --corner ss_cold --samples 0` gives vcas_settle_us of 0.45 us after a 1 us supply ramp and 0 after a 100 us ramp.
 
 ## Margin runs
 
