@@ -17,17 +17,19 @@ CASES = ROOT / "tests" / "cases"
 CASE_N = 4.0
 
 
-def setUpModule():
-    patch = mock.patch.object(iq_temp.ratios, "n_ratio", return_value=CASE_N)
-    patch.start()
-    unittest.addModuleCleanup(patch.stop)
+class CaseRatio(unittest.TestCase):
+
+    def setUp(self):
+        patch = mock.patch.object(iq_temp.ratios, "n_ratio", return_value=CASE_N)
+        patch.start()
+        self.addCleanup(patch.stop)
 
 
 def figures(name):
     return iq_temp.drift_figures(iq_temp.read_values((CASES / name).read_text()))
 
 
-class DriftTest(unittest.TestCase):
+class DriftTest(CaseRatio):
 
     def test_known_currents(self):
         result = figures("iq_temp_cold_high.log")
@@ -51,7 +53,7 @@ class DriftTest(unittest.TestCase):
         self.assertGreater(result["iq_trim_error_pct"], 99.0)
 
 
-class InputTest(unittest.TestCase):
+class InputTest(CaseRatio):
 
     def test_missing_temperature(self):
         with self.assertRaisesRegex(meas.MeasError, "iq_ps_p85: not printed"):

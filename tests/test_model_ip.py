@@ -64,9 +64,10 @@ def test_calibrates_then_amplifies(tmp_path):
     done, err, out, iq_ps, iq_drv, trim = after
     assert (done, err, trim) == ("1", "0", "2")
     assert float(out) == pytest.approx(0.1, rel=1e-3)
-    # N x M x iref, 6 mA, within half an LSB
+    # N x M x iref, 8.8 mA, within half an LSB; the driver at code 35 + 8,
+    # 43 units of 0.175 x iref times its gain of 10.87
     assert float(iq_ps) == pytest.approx(8.8e-3, rel=0.03)
-    assert float(iq_drv) > 0.5 * float(iq_ps)
+    assert float(iq_drv) == pytest.approx(43 * 0.175 * 50e-6 * 10.87, rel=0.05)
 
 
 def test_missing_reference_never_amplifies(tmp_path):
