@@ -32,8 +32,8 @@ xdacd vdd 0 idacd low low low low high high low dacdrv idac6
 
 * loops opened at the follower gates: closed for DC through 1 GH, driven
 * through 1 F in the AC runs
-xbdp dacps fbp ibps vcas vdd 0 bias_dev w=90 nf=18 shift=23
-xbdd dacdrv fbd ibdrv vcas vdd 0 bias_dev w=15 nf=3 shift=17
+xbdp dacps fbp ibps vcas vdd 0 bias_dev w=90 nf=18 shift=3.5
+xbdd dacdrv fbd ibdrv vcas vdd 0 bias_dev w=15 nf=3 shift=4.25
 lbrp dacps fbp 1g
 cbrp fbp injp 1
 vinjp injp 0 dc 0 ac 0

@@ -33,8 +33,8 @@ xdacp vdd 0 idacp low low low step low high high dacps idac6
 xdacd vdd 0 idacd low low low low high high low dacdrv idac6
 
 * loops closed as in the top netlist
-xbdp dacps dacps ibps vcas vdd 0 bias_dev w=90 nf=18 shift=23
-xbdd dacdrv dacdrv ibdrv vcas vdd 0 bias_dev w=15 nf=3 shift=17
+xbdp dacps dacps ibps vcas vdd 0 bias_dev w=90 nf=18 shift=3.5
+xbdd dacdrv dacdrv ibdrv vcas vdd 0 bias_dev w=15 nf=3 shift=4.25
 
 * both stages as the gate loads, replica on as while calibrating, its drain
 * held at vrf through a current probe

@@ -17,7 +17,7 @@ xca dac vcas cs vss sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf} ad={0.15*w}
 xfo vdd sense fs vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=2 ad=1.5 as=1.5 pd=10.6 ps=10.6 $ native, Vgs near 0.1 V
 xrsh fs gate vss sky130_fd_pr__res_high_po w=1 l={shift} $ level shift, a ratio of rld
 xcsh fs gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ bypasses rsh inside the loop
-xrld gate vss vss sky130_fd_pr__res_high_po w=1 l=40 $ follower load, about 55 uA
+xrld gate vss vss sky130_fd_pr__res_high_po w=1 l=10 $ follower load, about 220 uA
 
 * dominant pole of the loop
 xcc dac vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF

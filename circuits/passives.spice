@@ -27,10 +27,11 @@ kinn lin lsn 0.665
 xrdamp gp gn vss sky130_fd_pr__res_high_po w=2 l=3.5 $ 769 ohm at tt, 650 to 890 ohm over the corners
 
 * interstage tuning, with the driver drains
-* The power-stage gates need no MIM of their own: the 440 um arrays and the
-* tank trim's code 2 tune that winding at tt.
 xcip drvp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcin drvn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* about a third of a trim step on the gates, which centres the trim codes
+xcsp gp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * power-stage bias to the interstage centre tap, RC low-pass
 * The gates' even-order charge puts the two-tone's 50 MHz beat on the centre tap, and that

@@ -19,7 +19,9 @@ xbrd lreg_dout vss vss vdd vdd reg_dout sky130_fd_sc_hd__buf_2
 * bias
 xref vdd vrf_aux vss iref ivcas icmp idacp idacd vrf_ok bias_ref
 xvcg ivcas vrf_aux vdd vss vcas vcas_ok vcas_gen
-xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 20 pF: a code step of the search swings the cascode sources, and with
+* less the coupled dip on vcas dropped vcas_ok at the cold corners
+xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * bias_ok holds the calibration until vrf_aux and vcas are up
 xbiasok vrf_ok vcas_ok vss vss vdd vdd bias_ok sky130_fd_sc_hd__and2_1
@@ -50,8 +52,8 @@ xdacd vdd vss idacd bd0 bd1 bd2 bd3 bd4 bd5 vss dacdrv idac6
 * bias devices, mirroring 1:9.8 into the power-stage array and 1:10.7 into the driver
 * The driver's copy has 2.25 um2 against the 10 um2 wanted for matching. Its
 * mismatch only moves the driver current, which no row holds to a few per cent.
-xbdp dacps dacps ibps vcas vdd vss bias_dev w=90 nf=18 shift=23
-xbdd dacdrv dacdrv ibdrv vcas vdd vss bias_dev w=15 nf=3 shift=17
+xbdp dacps dacps ibps vcas vdd vss bias_dev w=90 nf=18 shift=3.5
+xbdd dacdrv dacdrv ibdrv vcas vdd vss bias_dev w=15 nf=3 shift=4.25
 
 * calibration comparator
 xcmp vdd vrf_aux vss irep icmp cmp comparator

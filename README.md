@@ -1,6 +1,6 @@
 # spurcal
 
-spurcal is a self-calibrating 2.5 GHz differential PA driver for SKY130. A driver in light class AB feeds a power stage in deep class AB through an interstage transformer, and an output balun drives a 50 ohm load. The power stage sits below the gm3 zero crossing of its common-source device and the driver above it, so their third-order products have opposite sign and cancel (Jin et al., "A highly linear fully integrated CMOS power amplifier with an analog predistortion technique", sections 2 and 3). At start-up a 6-bit SAR trims the power-stage DAC until a replica inside the power-stage array carries N x M x iref (4 x 30 x 50 uA, so 6 mA in the array), and the driver code is the power-stage code plus 8.
+spurcal is a self-calibrating 2.5 GHz differential PA driver for SKY130. A driver in light class AB feeds a power stage in deep class AB through an interstage transformer, and an output balun drives a 50 ohm load. The power stage sits below the gm3 zero crossing of its common-source device and the driver above it, so their third-order products have opposite sign and cancel (Jin et al., "A highly linear fully integrated CMOS power amplifier with an analog predistortion technique", sections 2 and 3). At start-up a 6-bit SAR trims the power-stage DAC until a replica inside the power-stage array carries N x M x iref (5.87 x 30 x 50 uA, so 8.8 mA in the 2 x 440 um array, 10 uA/um), and the driver code is the power-stage code plus 8.
 
 ## Results
 
@@ -47,7 +47,7 @@ Codes found at the four corners: power stage 39 (tt), 41 (ss_hot), 43 (ss_cold) 
 
 The list that CI prints (signoff/pending) holds these rows, with their figures:
 
-- P1dB and PAE at ff_cold. The replica-made cascode gate is 1.72 V at ff_cold against 1.93 V at tt, and both stages, which share it, compress early. A fixed gate near 2.0 to 2.1 V would serve every corner. Three attempts on the replica are recorded in doc/vcas_gen.md; none changes the shape of its spread over the corners.
+- P1dB and PAE at ff_cold. At 10 uA/um the power stage sits above its gm3 zero crossing at ff_cold (8.2 uA/um with the generator's vcas of 1.83 V, doc/gm3_bias.md), so it compresses from small signal on. Calibrating to 7.5 uA/um meets P1dB and PAE at every corner but puts the model's IMD3 at -27.8 to -29.7 dBc at every corner, so we kept 10 uA/um and the headline row. The attempts are the lower load line with wider arrays, three densities, and the reshaped vcas generator (doc/rf_design.md, sections Load line and room and Density against IMD3; doc/vcas_gen.md). A calibration target that follows the zero crossing with the corner would serve both rows and is not built.
 - The phase at the power-stage gates, a row of our own. The damped interstage holds it to 1.5 to 3.5 degrees up to 3 dB below P1dB, against 1 degree. A gate-capacitance compensation that works is not built (doc/rf_design.md).
 - The stretch row (IMD3 advantage) gates nothing. The amplifier's own AM-PM (about 5 degrees at 6 dB back-off) keeps its IMD3 near that of a single stage at its zero crossing (doc/model.md).
 

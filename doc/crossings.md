@@ -1,5 +1,7 @@
 # Crossing runs
 
+This record was made on the circuit before commit a5f559f, which changed the output balun, the power-stage widths and the bias, and it has not been run again on the present circuit.
+
 The locked corners pair the slow devices with heat or cold at the low supplies and the fast devices with cold at the high supplies. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at them before the corners were closed. The crossing corners are in tools/crossings.toml.
 
 | crossing | process | vdd (V) | vrf (V) | temp (C) | res, cap |

@@ -67,7 +67,7 @@ The calibration runs once after every release of rst_n, and again when a tester 
 | search | 24 | one bit a step from the MSB, 4 cycles a step through a two-flop synchroniser |
 | finish | 2 | half-unit cell on, driver code = power-stage code + 8, cal_done rises |
 
-cal_done therefore rises 98 cycles (9.8 us) after bias_ok is released, or after the reset release when the supplies are already up. The target is N x M x iref = 4 x 30 x 50 uA, so 6 mA in the power-stage array. When cal_done rises the replica's cascode gate is switched off, so the replica draws no current in operation. If bias_ok stays low for 4096 cycles (a missing iref, for example), cal_err is raised while the logic keeps waiting; a calibration that completes later clears it.
+cal_done therefore rises 98 cycles (9.8 us) after bias_ok is released, or after the reset release when the supplies are already up. The target is N x M x iref = 5.87 x 30 x 50 uA, so 8.8 mA in the power-stage array (10 uA/um). When cal_done rises the replica's cascode gate is switched off, so the replica draws no current in operation. If bias_ok stays low for 4096 cycles (a missing iref, for example), cal_err is raised while the logic keeps waiting; a calibration that completes later clears it.
 
 The interstage tank trim (register 1) is set once per die at test. Code 2, the reset value, centres the interstage at typical; the benches pick the code with the most gain at 2.5 GHz, which was 1 at the cap-high corners and 3 at the cap-low corner.
 
@@ -128,7 +128,7 @@ Codes found at the four corners: power stage 39 (tt), 41 (ss_hot), 43 (ss_cold) 
 
 The list that CI prints (signoff/pending) holds these rows, with their figures:
 
-- P1dB and PAE at ff_cold. The replica-made cascode gate is 1.72 V at ff_cold against 1.93 V at tt, and both stages, which share it, compress early. A fixed gate near 2.0 to 2.1 V would serve every corner. Three attempts on the replica are recorded in doc/vcas_gen.md; none changes the shape of its spread over the corners.
+- P1dB and PAE at ff_cold. At 10 uA/um the power stage sits above its gm3 zero crossing at ff_cold (8.2 uA/um with the generator's vcas of 1.83 V, doc/gm3_bias.md), so it compresses from small signal on. Calibrating to 7.5 uA/um meets P1dB and PAE at every corner but puts the model's IMD3 at -27.8 to -29.7 dBc at every corner, so we kept 10 uA/um and the headline row. The attempts are the lower load line with wider arrays, three densities, and the reshaped vcas generator (doc/rf_design.md, sections Load line and room and Density against IMD3; doc/vcas_gen.md). A calibration target that follows the zero crossing with the corner would serve both rows and is not built.
 - The phase at the power-stage gates, a row of our own. The damped interstage holds it to 1.5 to 3.5 degrees up to 3 dB below P1dB, against 1 degree. A gate-capacitance compensation that works is not built (doc/rf_design.md).
 - The stretch row (IMD3 advantage) gates nothing. The amplifier's own AM-PM (about 5 degrees at 6 dB back-off) keeps its IMD3 near that of a single stage at its zero crossing (doc/model.md).
 

@@ -1,5 +1,7 @@
 # Power stage layout
 
+This record was made on the circuit before commit a5f559f, which changed the output balun, the power-stage widths and the bias, and it has not been run again on the present circuit.
+
 The power stage and its replica are drawn by layout/power_stage.py, a klayout.db script whose finger counts and widths sit as constants at its top. `make layout` (part of `make all`) writes build/layout/power_stage.gds, and `make layout-plot` redraws the picture below from it. The cell is 180.6 x 29.0 um (5227.5 um2) including its substrate ring.
 
 ![power stage layout: whole cell above, the left edge of the replica below](power_stage_layout.png)

@@ -1,5 +1,7 @@
 # Transistor two-tone at 6 dB back-off
 
+This record was made on the circuit before commit a5f559f, which changed the output balun, the power-stage widths and the bias, and it has not been run again on the present circuit.
+
 Written by `make twotone` (tools/rf_design.py). Schematic of every block, with the
 codes of the trim search; tones 2.475 and 2.525 GHz, each 9 dB below the output
 P1dB of a single-tone sweep at the same corner, so their total is 6 dB below it.
