@@ -2,11 +2,11 @@
 
 Each stage's DAC current is turned into a gate voltage by a bias device, a copy of the stage's common-source device that the array mirrors. The copy is an nfet_01v8 at L = 0.15 um with 5 um fingers, as in the arrays, under an nfet_g5v0d10v5 cascode at L = 0.5 um of the same width, whose gate is at vcas. Both run at the array's current density, so the cascode's source, which is the copy's drain, sits near the array's CS drain at vcas minus the cascode's Vgs. The first cut used a diode-connected copy at Vds = Vgs (about 0.75 V) against the array's 0.98 V, and the output conductance of the short device then set a ratio of 7.30 for a width ratio of 6.25 that moved with temperature (R19 in the design review).
 
-A cascoded diode cannot be used as it stands, because its gate would have to sit above vcas minus a threshold while the CS gate wants 0.7 to 0.8 V. We therefore close a loop. The DAC current enters the cascode's drain (dac), and a follower from that node drives the CS gate (gate), which is also the bias line of the stage. If the DAC gives more current than the copy draws, dac rises, the follower lifts the gate and the copy draws more. The follower is a native nfet_03v3_nvt with a res_high_po in its source (rsh, length shift) and a second res_high_po of 40 um as its load (rld, about 13 kohm and 55 uA at tt), so dac sits at the native's Vgs plus gate x (1 + rsh/rld) above ground.
+A cascoded diode cannot be used as it stands, because its gate would have to sit above vcas minus a threshold while the CS gate wants 0.7 to 0.8 V. We therefore close a loop. The DAC current enters the cascode's drain (dac), and a follower from that node drives the CS gate (gate), which is also the bias line of the stage. If the DAC gives more current than the copy draws, dac rises, the follower lifts the gate and the copy draws more. The follower is a native nfet_03v3_nvt with a res_high_po in its source (rsh, length shift) and a second res_high_po of 10 um as its load (rld, about 3.3 kohm and 220 uA at tt), so dac sits at the native's Vgs plus gate x (1 + rsh/rld) above ground.
 
 The level shift is what makes the loop fit. The DAC output is a pfet cascode on vdd and loses 1 % of its current at about 1.30 V (ss_hot) to 1.36 V (ss_cold) with vdd at 1.62 V, while the bias cascode needs about 0.15 V above its source. An lvt follower alone put dac at 1.52 to 1.57 V at ss and a native one alone at 0.72 to 0.90 V, where the cascode was in triode (see the failure note). A 5 pF MIM capacitor on dac sets the dominant pole, and a 1.8 pF MIM capacitor across rsh keeps the resistor out of the loop at high frequency.
 
-The follower load is most of the block's own current. With rld at 10 um the two followers drew 0.44 mA from vdd, so rld is now 40 um and rsh grows with it (shift 23 and 17) to keep dac near 1.2 V at tt, where the 10 um load had it.
+The follower load is most of the block's own current, 0.44 mA from vdd for the two followers. A 40 um load (55 uA, with shift 23 and 17) cut that to 0.12 mA, but with it the whole-circuit calibration in main did not finish at ss_cold, so the load is back at 10 um with shift 3.5 (power stage) and 4.25 (driver, the ratio of the 40 um version). We did not find which of the two changes made in that step (this one and a 20 pF vcas decoupling, doc/failures/vcas_dip_code_step.md) cured ss_cold, and kept both.
 
 ## Ports and instances
 
@@ -20,14 +20,14 @@ The follower load is most of the block's own current. With rld at 10 um the two 
 
 | instance | stage | w, nf | gate area | shift | mirror ratio | DAC input |
 |---|---|---|---|---|---|---|
-| xbdp | power stage | 90 um, 18 | 13.5 um2 | 23 | 1:9.8 (880 um of array) | 0.75 x iref (bias_ref xnmdp, 15 um) |
-| xbdd | driver | 15 um, 3 | 2.25 um2 | 17 | 1:10.7 (160 um) | 0.35 x iref (bias_ref xnmdd, 7 um) |
+| xbdp | power stage | 90 um, 18 | 13.5 um2 | 3.5 | 1:9.8 (880 um of array) | 1 x iref (bias_ref xnmdp, 20 um) |
+| xbdd | driver | 15 um, 3 | 2.25 um2 | 4.25 | 1:10.7 (160 um) | 0.35 x iref (bias_ref xnmdd, 7 um) |
 
 The driver's copy is smaller than the 10 um2 that the DAC-fed bias devices should have for matching. We accept that because its mismatch only moves the driver current, which no row holds to within a few per cent, while the power stage's copy is calibrated out through the replica. The driver's DAC unit is 0.175 x iref, so the driver code of 43 at tt (power-stage code 35 plus OFFSET = 8) gives 0.37 mA of DAC current and 4.09 mA in the driver. That current is set by the whole-circuit gain at ss_hot rather than by the IM3 cancellation (doc/rf_design.md, section "IM3 budget and the driver").
 
 ## Supply currents
 
-Operating point of spurcal_core at tt with the codes held at 35 (half cell on) and 43, cal_done high so the replica is off, from `make bias-current` (benches/bias_current.sp, schematic, sign-off's ngspice settings). The first column is commit a5f559f, the second the work tree of 2026-12-23.
+These currents were taken with the 40 um follower loads and the 200 um replica of that step; the 10 um loads add about 0.33 mA to vdd, and the README has the CI figures of the landed circuit. Operating point of spurcal_core at tt with the codes held at 35 (half cell on) and 43, cal_done high so the replica is off, from `make bias-current` (benches/bias_current.sp, schematic, sign-off's ngspice settings). The first column is commit a5f559f, the second the work tree of 2026-12-23.
 
 | supply or branch | a5f559f (mA) | now (mA) |
 |---|---|---|

@@ -103,6 +103,19 @@ sparam on the extracted power stage (`signoff sim signoff/spurcal.toml sparam --
 
 A first size of 0.19 pF a step was too small. The search then chose code 0 at both ss corners (peak 2.57 GHz, tilt +1.7 dB) and code 3 at ff_cold (+0.88 dB), because the gain at 2.5 GHz favours the lighter code when the right one is missing. The switches cost about 1 dB of gain at tt against the untrimmed tank (21.47 dB in CI), while ss_hot, the corner of least gain, gained 0.7 dB from the centring.
 
+### Trim with the new load line
+
+The 440 um arrays, the 30 fF of estimated wiring on each gate and the new output balun moved the trim codes again. With no fixed gate MIM, the trim search took code 1 at tt and 2 at ff_cold, and the gain at 2.5 GHz was within 0.1 dB between two codes there, so the tilt reached +1.27 dB at tt and +1.19 dB at ff_cold in CI of commit 522f786. A 5 um square MIM on each gate gave -1.16 dB at ss_cold, and 7.5 um gave +1.05 dB at ss_cold. An 8.5 um square MIM on each gate (xcsp, xcsn) puts every corner inside the row. sparam on the extracted power stage, `signoff sim signoff/spurcal.toml sparam --corner C --samples 0` on a copy of commit 522f786 with the changes of commit 720193d:
+
+| corner | trim code | gain (dB) | tilt (dB) | peak (GHz) |
+|---|---|---|---|---|
+| tt | 1 | 21.01 | +0.03 | 2.50 |
+| ss_hot (cap high) | 0 | 19.40 | +0.68 | 2.53 |
+| ss_cold (cap high) | 0 | 22.77 | +0.68 | 2.53 |
+| ff_cold (cap low) | 2 | 23.18 | +0.05 | 2.50 |
+
+The cap-high corners now sit at the lowest code, so the trim has no room left there. A third bit, or steps of about 0.15 pF, would centre them.
+
 ## IM3 budget and the driver
 
 The driver is biased above the gm3 zero crossing and the power stage below it, so at 6 dB back-off the driver's compression takes back part of the power stage's expansion. With the 160 ohm output balun the power stage expands by 0.46 to 0.63 dB at -12 dBm of input at tt, while the driver compresses by only 0.09 to 0.18 dB at 2.26 to 3.27 mA (the sweeps named below). The driver therefore carries a small share of the cancellation, and we bias it at the least current that keeps that share and the gain.
