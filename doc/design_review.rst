@@ -146,7 +146,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - critical
      - On a load line of about 215 ohm drain to drain, P1dB and the 5.5 V drain peak shared a vcas window of 10 to 30 mV, and the replica-made vcas of 1.72 V at ff_cold put P1dB at 7.65 dBm there.
      - The output balun's primary at 0.68 of its inductance (158 ohm drain to drain at tt), CS and cascode arrays 440 um a side, the array at 7.5 uA/um (replica 200 um), and vcas from a generator shaped to the corners (doc/vcas_gen.md).
-     - The load and vcas sweep in doc/rf_design.md, section Load line and room (tools/load_sweep.py, schematic power stage, fixed vcas in design runs only), and the vcas margin runs in doc/vcas_gen.md. power at every corner in CI (README).
+     - The load and vcas sweep in doc/rf_design.md, section Load line and room (tools/load_sweep.py, schematic power stage, fixed vcas in design runs only), and the vcas margin runs in doc/vcas_gen.md (ss_hot and ff_cold only, at 7.5 uA/um). In the CI run of commit 720193d P1dB is 12.09 to 14.04 dBm at tt and the slow corners and 11.08 dBm at ff_cold, PAE 13.65 % there, drain peak at most 5.22 V. Open: the array stays at 10 uA/um for IMD3, and P1dB and PAE at ff_cold are pending (doc/rf_design.md, section Density against IMD3).
    * - R27
      - high
      - tools/rf_design.py ran ngspice in its default mode, so its finding of a driver droop at ff_cold did not hold in sign-off's mode.
@@ -156,7 +156,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - high
      - IMD3 at ss_hot held by 0.24 dB, and the lower product was 0.7 to 1.35 dB worse than the upper at every corner.
      - The lower-product excess came from a 50 MHz ripple on the power-stage gate bias at the interstage centre tap; its MIM went from 30 to 100 um square (about 20 pF).
-     - Transistor two-tone at tt on copies of the circuit (doc/rf_design.md, section Lower IM3 product, doc/failures/centre_tap_beat.md): the excess fell from 1.14 to 0.12 dB. The model's imd3 at every corner in CI (README).
+     - Transistor two-tone at tt on copies of the circuit (doc/rf_design.md, section Lower IM3 product, doc/failures/centre_tap_beat.md): the excess fell from 1.14 to 0.12 dB. In the CI run of commit 720193d the model's imd3 is -30.36 dBc at ss_hot, its worst corner, so the 1.5 dB margin asked for is not reached. Open.
    * - R29
      - medium
      - The two-tone level was set 10 dB below the input P1dB and landed at 5.57 to 6.51 dB of output back-off.
@@ -166,7 +166,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - medium
      - iq_mismatch was 12.26 % of 15 % with no budget.
      - The replica went from 150 to 200 um for the new density, which cuts its share by the square root of the area.
-     - iq_mismatch in CI (README). A per-pair budget is not yet made, so this stays open.
+     - iq_mismatch in the CI run of commit 720193d: worst of 20 samples 7.61 %, under the 10 % aim. A per-pair budget and the slow-cold mismatch crossing run are not made, so this stays open.
    * - R35
      - high
      - The gm3 sweep held vcas at 2.2 V at every corner, and the power stage sat near its crossing at ff_cold.

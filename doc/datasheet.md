@@ -85,24 +85,24 @@ reg_sel, reg_din and reg_dout form a serial port synchronous to clk. With reg_se
 
 ## Results
 
-Every figure comes from the CI run of commit 797a09b on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors; the model bench's own transistor two-tone at tt (agreement row) and the transistor two-tone at every corner in doc/twotone.md, recorded before the tank trim was built, are the evidence behind it. The worst corner is the one nearest its limit.
+Every figure comes from the CI run of commit 720193d on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads, including the routes outside the drawn stage. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors, with the tones set for a total output 6 dB below P1dB; the model bench's own transistor two-tone at tt (agreement row) is the evidence behind it. doc/twotone.md, the transistor two-tone at every corner, predates this circuit. doc/datasheet.md has the same table with the pins, the timing and the curves. The worst corner is the one nearest its limit.
 
 | row | limit | typical (tt) | worst corner | from | status |
 |---|---|---|---|---|---|
-| small-signal gain at 2.5 GHz | >= 14 dB | 20.25 dB | 19.38 dB (ss_hot) | transistors | met |
-| gain of the whole circuit after on-chip calibration | >= 14 dB | 20.25 dB | 17.08 dB (ss_hot) | transistors and logic | met |
-| output P1dB | >= 12 dBm | 12.27 dBm | 7.65 dBm (ff_cold) | transistors | not met at ff_cold |
-| PAE at P1dB | >= 15 % | 17.68 % | 7.80 % (ff_cold) | transistors | not met at ff_cold |
-| two-tone IMD3 at 6 dB back-off | <= -30 dBc | -31.80 dBc | -30.23 dBc (ss_hot) | model | met |
-| model against transistor two-tone, tt | <= 3 dB | 0.07 dB | | model and transistors | met |
-| IMD3 advantage over one stage at its gm3 zero crossing (stretch) | >= 4 dB | -1.96 dB | -3.24 dB (ss_hot) | model | not met, gates nothing |
-| power-stage Iq against N x M x iref | <= 10 % | 2.11 % | 4.91 % (ff_cold) | transistors | met |
-| the same over 20 mismatch samples, tt | <= 15 % | | 12.26 % | transistors | met |
-| calibration time | <= 200 cycles | 97.02 | 97.02 (every corner) | transistors and logic | met |
-| total quiescent current, tt | <= 30 mA | 15.99 mA | | transistors, logic core in kit cells | met |
-| least Rollett K, 0.1 to 10 GHz | > 1 | 224 | 148 (ss_cold) | transistors | met |
-| largest delta, 0.1 to 10 GHz | < 1 | 0.932 | 0.940 (ss_cold) | transistors | met |
-| cascode drain peak at P1dB, vrf 3.6 V | <= 5.5 V | 5.28 V | 5.32 V (ss_hot) | transistors | met |
+| small-signal gain at 2.5 GHz | >= 14 dB | 21.01 dB | 19.40 dB (ss_hot) | transistors | met |
+| gain of the whole circuit after on-chip calibration | >= 14 dB | 19.19 dB | 14.87 dB (ss_hot) | transistors and logic | met |
+| output P1dB | >= 12 dBm | 14.04 dBm | 11.08 dBm (ff_cold) | transistors | not met at ff_cold |
+| PAE at P1dB | >= 15 % | 21.42 % | 13.65 % (ff_cold) | transistors | not met at ff_cold |
+| two-tone IMD3 at 6 dB back-off | <= -30 dBc | -30.98 dBc | -30.36 dBc (ss_hot) | model | met |
+| model against transistor two-tone, tt | <= 3 dB | 0.26 dB | | model and transistors | met |
+| IMD3 advantage over one stage at its gm3 zero crossing (stretch) | >= 4 dB | -1.41 dB | -2.19 dB (ss_hot) | model | not met, gates nothing |
+| power-stage Iq against N x M x iref | <= 10 % | 1.82 % | 3.77 % (ff_cold) | transistors | met |
+| the same over 20 mismatch samples, tt | <= 15 % | | 7.61 % | transistors | met |
+| calibration time | <= 200 cycles | 97.02 | 100.02 (ss_hot) | transistors and logic | met |
+| total quiescent current, tt | <= 30 mA | 15.21 mA | | transistors, logic core in kit cells | met |
+| least Rollett K, 0.1 to 10 GHz | > 1 | 170 | 129 (ss_cold) | transistors | met |
+| largest delta, 0.1 to 10 GHz | < 1 | 0.933 | 0.941 (ss_cold) | transistors | met |
+| cascode drain peak at P1dB, vrf 3.6 V | <= 5.5 V | 5.22 V | 5.22 V (tt) | transistors | met |
 | reference start-up after 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic | met |
 | logic bench failures | 0 | 0 | | RTL and bias model | met |
 | unknown outputs after reset | 0 | 0 | | RTL | met |
@@ -115,14 +115,16 @@ Rows of the project's own configuration:
 
 | row | limit | typical (tt) | worst corner | from | status |
 |---|---|---|---|---|---|
-| in-band tilt, gain at 2.55 minus 2.45 GHz | -1 to 1 dB | +0.01 dB | +0.35 dB (ff_cold) | transistors | met |
-| phase at the power-stage gates up to P1dB - 3 dB | <= 1 deg | 2.72 deg | 3.50 deg (ss_cold) | transistors | not met |
-| vcas settling after the supply ramp | <= 1 us | 0.33 us | 0.51 us (ss_cold) | schematic | met |
-| Iq at -40 and 85 C with the codes of 27 C | <= 10 % | 3.20 % | 4.55 % (ff_cold) | transistors | met |
-| RF supply ramping over 100 us: cycles, Iq error, cal_err | 200, 10 %, 0 | | 97.3, 3.23 % (ff_cold), 0 | transistors and logic | met (ss_hot, ff_cold) |
-| reference 2 us late: cycles, Iq error, cal_err | 200, 10 %, 0 | 97.9, 2.14 %, 0 | 97.9 (tt), 4.92 % (ff_cold), 0 | transistors and logic | met |
+| in-band tilt, gain at 2.55 minus 2.45 GHz | -1 to 1 dB | +0.03 dB | +0.68 dB (ss_cold) | transistors | met |
+| phase at the power-stage gates up to P1dB - 3 dB | <= 1 deg | 3.97 deg | 4.15 deg (ss_cold) | transistors | not met |
+| vcas settling after the supply ramp | <= 1 us | 0.25 us | 0.44 us (ss_cold) | schematic | met |
+| Iq at -40 and 85 C with the codes of 27 C | <= 10 % | 2.65 % | 5.56 % (ff_cold) | transistors | met |
+| RF supply ramping over 100 us: cycles, Iq error, cal_err | 200, 10 %, 0 | | 97.3, 5.33 % (ff_cold), 0 | transistors and logic | met (ss_hot, ff_cold) |
+| reference 2 us late: cycles, Iq error, cal_err | 200, 10 %, 0 | 97.8, 1.68 %, 0 | 97.8 (tt), 3.78 % (ff_cold), 0 | transistors and logic | met |
 
-Codes found at the four corners: power stage 39 (tt), 41 (ss_hot), 43 (ss_cold) and 36 (ff_cold), driver 8 more, and tank trim codes 2, 1, 1 and 3. The whole-circuit gain (main) runs with the trim at its reset value of 2, so it is lower than the trimmed small-signal gain at the cap corners.
+Codes found at the four corners: power stage 35 (tt), 37 (ss_hot), 39 (ss_cold) and 32 (ff_cold), driver 8 more, and tank trim codes 1, 0, 0 and 2. The whole-circuit gain (main) runs with the trim at its reset value of 2, so it is lower than the trimmed small-signal gain at the cap-high corners, and at ss_hot it keeps 0.87 dB above its row.
+
+The binding rows with the least room at their worst corner are IMD3 (0.36 dB at ss_hot, 0.65 dB at ss_cold), the whole-circuit gain (0.87 dB at ss_hot), the drain peak (0.28 V at tt) and P1dB at ss_hot (0.09 dB). These are short of what a design review accepts, and the work on the bias target below is what would widen them.
 
 ## Not met, and why
 

@@ -79,6 +79,8 @@ The staircase reads 0.03 dB and 0.12 degrees low at the lowest level. Against th
 
 ## Figures
 
+On the present circuit (CI run of commit 720193d: the 160 ohm load line, 440 um arrays at 10 uA/um, the new vcas generator and the level for 6 dB of total back-off) the model gives -30.98 (tt), -30.36 (ss_hot), -30.65 (ss_cold) and -31.76 dBc (ff_cold), agreement 0.26 dB at tt, and an advantage of -1.41, -2.19, +0.34 and +3.13 dB. The lower load line cost IMD3 margin at every corner (doc/rf_design.md, section Density against IMD3). The tables below are older and name their runs.
+
 Model figures come from the model bench in the CI run of commit 797a09b, with the power stage extracted (capacitance), the other blocks as transistor schematics, and the tank trim code that the trim search picked. The table and both two-tones are made in the same run. Transistor figures are the extracted power stage too.
 
 | corner | code | trim | gain (dB) | P1dB (dBm) | model IMD3 (dBc) | transistor IMD3 lower / upper (dBc) | agreement (dB) | zero-crossing density (uA/um) | zero-crossing stage IMD3 (dBc) | advantage (dB) |
