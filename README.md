@@ -87,7 +87,7 @@ make        # the main job: calibration and a small tone at the typical corner
 make test   # the tests
 ```
 
-Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, KLayout's Python module (PYTHON_EXE), Magic and netgen, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and OpenSTA, the SKY130 PDK under PDK_ROOT, python3 with numpy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. `make` builds the logic for d_cosim, the layout of the power stage and the routed logic (`make flow`), then runs the main bench at tt, which takes about 8 minutes of CPU because it also simulates the routed logic in kit cells for its supply current. CI (.ci/run) installs the packages, builds from source, runs `signoff run` on each configuration in signoff/ and then `make test`; on commit 797a09b it took 1155 s of wall time on the 8-core machine, of which the spec check of spurcal took 717 s and its fault runs 324 s. `make datasheet-plots`, `make gm3` and `make imd3-curve` also need matplotlib.
+Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, KLayout's Python module (PYTHON_EXE), Magic and netgen, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and OpenSTA, the SKY130 PDK under PDK_ROOT, python3 with numpy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. `make` builds the logic for d_cosim, the layout of the power stage and the routed logic (`make flow`), then runs the main bench at tt, which takes about 8 minutes of CPU because it also simulates the routed logic in kit cells for its supply current. CI (.ci/run) installs the packages, builds from source, runs `signoff run` on each configuration in signoff/ and then `make test`; on commit 720193d it took 1854 s of wall time on the 8-core machine, of which the spec check of spurcal took 1152 s and its fault runs 565 s. `make datasheet-plots`, `make gm3` and `make imd3-curve` also need matplotlib.
 
 ## Calibration
 
