@@ -48,30 +48,27 @@ def scale_passives(text, primary, mim):
     return text
 
 
-def scale_array(text, width):
-    """CS and cascode arrays of both sides at width times their drawn size, 5 um fingers."""
-    w = ARRAY_UM * width
-    nf = round(w / FINGER_UM)
-    w = nf * FINGER_UM
-    area = 0.15 * w
-    perimeter = w + 0.3 * nf
-
-    def one(match):
-        return f"{match.group(1)} w={w:g} l={match.group(2)} nf={nf} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
-
-    return re.sub(r"^(xc[sa][pn] .*?) w=\S+ l=(\S+) nf=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+", one, text, flags=re.MULTILINE)
-
-
-def scale_replica(text, width):
-    """Replica CS and cascode at width um, 5 um fingers."""
+def resize(text, names, width):
+    """Instances whose names match names at width um, 5 um fingers, shared diffusion."""
     nf = round(width / FINGER_UM)
+    width = nf * FINGER_UM
     area = 0.15 * width
     perimeter = width + 0.3 * nf
 
     def one(match):
         return f"{match.group(1)} w={width:g} l={match.group(2)} nf={nf} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
-    return re.sub(r"^(xrc[sa] .*?) w=\S+ l=(\S+) nf=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+", one, text, flags=re.MULTILINE)
+    return re.sub(rf"^({names} .*?) w=\S+ l=(\S+) nf=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+", one, text, flags=re.MULTILINE)
+
+
+def scale_array(text, width):
+    """CS and cascode arrays of both sides at width times their first size."""
+    return resize(text, r"xc[sa][pn]", ARRAY_UM * width)
+
+
+def scale_replica(text, width):
+    """Replica CS and cascode at width um."""
+    return resize(text, r"xrc[sa]", width)
 
 
 def fixed_vcas(text, vcas):
