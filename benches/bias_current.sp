@@ -13,6 +13,7 @@ spurcal bias current: supply currents of spurcal_core after calibration, codes h
 .include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
 .include ../circuits/tank_trim.spice
+.include ../circuits/gate_comp.spice
 .include ../circuits/spurcal.spice
 .param code_ps=35 code_drv=43 half=1 done=1
 

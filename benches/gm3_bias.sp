@@ -13,6 +13,7 @@ spurcal gm3 bias points: CS drain currents of both stages at held codes
 .include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
 .include ../circuits/tank_trim.spice
+.include ../circuits/gate_comp.spice
 .include ../circuits/spurcal.spice
 .param code_ps=32 code_drv=40 half=1 done=1
 

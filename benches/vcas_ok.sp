@@ -13,6 +13,7 @@ spurcal vcas_ok check: vcas and vcas_ok when the reference arrives 2 us after th
 .include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
 .include ../circuits/tank_trim.spice
+.include ../circuits/gate_comp.spice
 .include ../circuits/spurcal.spice
 
 * supplies up, reference from the bench rising 2 us late

@@ -13,6 +13,7 @@ spurcal vcas switch check: vcas with the replica on and off
 .include ../circuits/bias_dev.spice
 .include ../circuits/passives.spice
 .include ../circuits/tank_trim.spice
+.include ../circuits/gate_comp.spice
 .include ../circuits/spurcal.spice
 .param done=0
 

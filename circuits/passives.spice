@@ -5,15 +5,16 @@
 
 .subckt passives drvp drvn vrf_drv gp gn vbps psp psn vrf_ps rf_out vss
 
-* interstage, 4 nH : 4 nH differential
+* interstage, 4 nH : 3.63 nH differential; the secondary is 0.907 of the primary so
+* that the varactors of gate_comp replace the gates' fixed MIMs and the trim stays centred
 lip drvp nip 1.053n
 rip nip vrf_drv 3.14
 lin vrf_drv nin 1.053n
 rin nin drvn 3.14
-lsp gp nsp 1.053n
-rsp nsp vgct 3.14
-lsn vgct nsn 1.053n
-rsn nsn gn 3.14
+lsp gp nsp 0.955n
+rsp nsp vgct 2.848
+lsn vgct nsn 0.955n
+rsn nsn gn 2.848
 kiab lip lin 0.9
 kisn lsp lsn 0.9
 kipp lip lsp 0.665
@@ -29,9 +30,6 @@ xrdamp gp gn vss sky130_fd_pr__res_high_po w=2 l=3.5 $ 769 ohm at tt, 650 to 890
 * interstage tuning, with the driver drains
 xcip drvp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcin drvn vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-* about a third of a trim step on the gates, which centres the trim codes
-xcsp gp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcsn gn vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * power-stage bias to the interstage centre tap, RC low-pass
 * The gates' even-order charge puts the two-tone's 50 MHz beat on the centre tap, and that

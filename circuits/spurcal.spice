@@ -62,10 +62,15 @@ xcmp vdd vrf_aux vss irep icmp cmp comparator
 xdrv rf_inp rf_inn ddp ddn vcas ibdrv vss driver
 xps gp gn pdp pdn vcas ibps irep bdone bdone_n vrf_aux vss power_stage
 xpas ddp ddn vrf_drv gp gn ibps pdp pdn vrf_ps rf_out vss passives
+* varactors on the power-stage gates against the stage's AM-PM
+xgc gp gn ibps vrf_aux vss gate_comp
 
-* interstage tank trim, 0.25 and 0.5 pF a side; code 2 centres the tank at tt
-xtrim0 gp gn bt0 vmid vss tank_trim mim=11.2 nf=5
-xtrim1 gp gn bt1 vmid vss tank_trim mim=15.8 nf=10
+* interstage tank trim, 0.25 and 0.5 pF a side; the benches pick code 1 at tt, and code 2 is the reset value
+* The switches are twice the width that their Q alone asks: with less, the loss of the
+* switched MIMs pulled the most-gain pick one code low at the cap-low corner, and the
+* in-band tilt there reached +1.5 dB.
+xtrim0 gp gn bt0 vmid vss tank_trim mim=11.2 nf=10
+xtrim1 gp gn bt1 vmid vss tank_trim mim=15.8 nf=20
 xrmidh vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=110
 xrmidl vmid vss vss sky130_fd_pr__res_high_po_0p35 l=110
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -13,11 +13,13 @@ xpmain3 vrep ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad
 xpref nref ivcas vrf_aux vrf_aux sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 12.5 uA comparator tail
 
 * level stack, 150 uA
-* The pfet diode runs at 30 uA/um, where its Vsg rises with temperature and falls at the
-* fast corner about as the power stage's vcas window does. Its well is tied to its source,
-* so it has no body effect. The resistor sets the level and adds the resistor corner.
-xprd pmid pmid vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrlev pmid vss vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ about 1 kohm
+* The pfet diode runs at about 7 uA/um with L = 2 um. Its Vsg is highest at ss_hot and
+* lowest at ff_cold, but by less than a short diode at 30 uA/um with a larger resistor:
+* ff_cold sits 0.065 V below tt here against 0.095 V there, which P1dB at ff_cold needs,
+* while tt stays low enough for its drain peak at 3.6 V (doc/vcas_gen.md). Its well is
+* tied to its source, so it has no body effect. The short resistor trims the level.
+xprd pmid pmid vrep vrep sky130_fd_pr__pfet_g5v0d10v5 w=22 l=2 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16 $ about 1.99 V at tt with the resistor
+xrlev pmid vss vss sky130_fd_pr__res_high_po_1p41 l=1 $ about 300 ohm
 
 * vrf compensation
 * The iref copy from bias_ref rises about 1% from vrf 3.0 to 3.6 V. This device, gated from

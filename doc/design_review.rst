@@ -121,7 +121,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - critical
      - AM-PM at the interstage set IMD3; the phase at the power-stage gates moved by about 9 degrees up to 3 dB below P1dB.
      - A lower loaded Q and a compensated gate capacitance, and the phase printed as the row gate_phase of our own.
-     - The 1.2 kohm damping resistor across the gates brings the phase to 2.72 degrees at tt and 1.49 to 3.50 degrees over the corners in the CI run of commit 797a09b (doc/rf_design.md). A pfet compensation biased from vdd gave no change and is not in the circuit. Open, pending.
+     - The damping resistor across the gates (769 ohm at tt) and, since this landing, the pfet varactors of circuits/gate_comp.spice, biased a little less than a pfet threshold above the gates' rest level. In design runs of the power bench the phase at the gates fell from 3.97 to 1.67 degrees at tt and to 1.3 to 3.5 degrees over the corners, and the model's IMD3 improved by 1.3 to 2.5 dB (doc/rf_design.md, section Gate capacitance compensation). The row of 1 degree is still missed, so it stays pending.
    * - R23
      - high
      - Once vcas_ok joined bias_ok, a missing iref held the SAR in its wait for good, so neither cal_done nor cal_err rose and a tester could not tell a missing reference from a slow start.
@@ -165,7 +165,7 @@ The architecture was reviewed before design work, and again after the first RF p
    * - R34
      - medium
      - iq_mismatch was 12.26 % of 15 % with no budget.
-     - The replica went from 150 to 200 um for the new density, which cuts its share by the square root of the area.
+     - The replica went from 150 to 200 um for a lower density and back to 150 um when the density returned to 10 uA/um (doc/rf_design.md, section Density against IMD3).
      - iq_mismatch in the CI run of commit 720193d: worst of 20 samples 7.61 %, under the 10 % aim. A per-pair budget and the slow-cold mismatch crossing run are not made, so this stays open.
    * - R35
      - high
@@ -191,7 +191,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - critical to medium
      - With wire resistance extracted, ps_iq is 9.1 to 16.2 %; the drain buses and the vss ring carry four to five times the kit's current density; gate fingers are contacted at one end; p and n are not mirrored.
      - vss on wide upper metal with taps and a spread replica, straps sized at 90 C, gates contacted at both ends, mirrored sides.
-     - Open. Not run here: the drawn stage has only taken the new finger counts (88 a side, 40 in the replica) so that LVS matches.
+     - Open. Not run here: the drawn stage has only taken the new finger counts (88 a side, 30 in the replica) so that LVS matches.
    * - R37, R40, R41
      - medium to low
      - make test stops in a path with capitals; ideal parts remain on the reset path, in the startup and comparator decks and in ps_bias.sp; main_post has no tests and iq_temp keeps its own runner.

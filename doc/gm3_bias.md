@@ -1,5 +1,7 @@
 # gm3 bias points of the driver and power stage
 
+Stale in part: these runs predate the gate varactors and the 0.05 V higher vcas of the present circuit (doc/vcas_gen.md, section Results), and `make gm3` was not run again on it. The crossings below are at the older vcas of each corner. The model bench, which fits the crossing against vcas at each corner, gave 8.22, 8.97 and 9.78 uA/um at ff_cold for vcas of 1.827, 1.975 and 2.124 V (design runs of `signoff sim signoff/spurcal.toml model --corner ff_cold`, doc/failures/vcas_corner_symmetry.md), about 5 uA/um per volt, so the 0.05 V adds about 0.25 uA/um there; the CI run prints the crossing at each corner as zero_crossing_ua_um.
+
 The power stage biases its nfet_01v8 common-source devices (L = 0.15 um) in deep class AB, below the density where gm3 of the device crosses zero, so its gm3 is positive. The driver uses the same device in light class AB above that density, where gm3 is negative, and the two third-order products cancel (Jin et al., "A highly linear fully integrated CMOS power amplifier with an analog predistortion technique", sections 2 and 3). Both densities are set by the DACs. The power-stage DAC runs from a 50 uA copy of iref with a unit of iref / 2 into a 90 um bias device that mirrors into 440 um per side. The driver DAC runs from 0.35 x iref with a unit of 0.175 x iref into a 15 um bias device that mirrors into 80 um per side, and its code is the power-stage code plus OFFSET = 8.
 
 ## How the figures were made

@@ -4,7 +4,7 @@ vcas is the gate of every thick-oxide cascode in the driver and the power stage.
 
 ## How vcas is set
 
-bias_ref sinks a 50 uA copy of iref from the ivcas pin. A thick pfet mirror on vrf_aux (L = 4 um) multiplies it by three into vrep. There the current flows through a diode-connected pfet_g5v0d10v5 (W = 5 um, L = 0.5 um, well tied to its source) and a 1 kohm res_high_po_1p41 to vss. At 30 uA/um the pfet's Vsg rises with temperature and falls at the fast corner, and the resistor follows the resistor corner, which is high at the ss corners and low at ff_cold. The sum lands at the corners as follows.
+bias_ref sinks a 50 uA copy of iref from the ivcas pin. A thick pfet mirror on vrf_aux (L = 4 um) multiplies it by three into vrep. There the current flows through a diode-connected pfet_g5v0d10v5 (W = 5 um, L = 0.5 um, well tied to its source) and a short res_high_po_1p41 (l = 1 um, about 300 ohm) to vss. The diode is W = 22 um, L = 2 um (two fingers) since the gate varactors landed; the text and tables below describe the first diode (W = 5 um, L = 0.5 um, with a 1 kohm resistor) where they say 30 uA/um. At 30 uA/um the pfet's Vsg rises with temperature and falls at the fast corner, and the resistor follows the resistor corner, which is high at the ss corners and low at ff_cold. The sum lands at the corners as follows.
 
 | corner | vcas at vrf 3.0 V (V) | at 3.6 V (V) | at its own vrf (V) |
 |---|---|---|---|
@@ -35,6 +35,8 @@ vrep - vcas is the drop of the decoupling cap's charging current across the 5 ko
 vcas_ok only tells that vcas has settled to the present reference. A reference that ramps slowly drags vcas along with it, and vcas_ok can then be high before the reference itself is final.
 
 ## Results
+
+The gate varactors of circuits/gate_comp.spice gave 1.3 to 2.5 dB of IMD3, which paid for more vcas. The level stack now has a longer and wider diode (W = 22 um, L = 2 um, about 7 uA/um) over a 300 ohm resistor, in place of the 5 um by 0.5 um diode at 30 uA/um over 1 kohm. A longer diode at a lower density moves less with process than the short one with its larger resistor: relative to tt, ff_cold is 0.065 V lower against 0.095 V, and ss_hot 0.045 V higher against 0.083 V. An operating point of bias_ref and vcas_gen alone (design deck, not kept) gives 1.991, 2.036, 2.040 and 1.926 V at tt, ss_hot, ss_cold and ff_cold at their own vrf, against 1.955, 2.038, 2.059 and 1.860 V with the first diode and a 1.3 kohm resistor. With it the power bench (design runs on the work tree of 2026-12-23, extracted power stage) gives P1dB of 14.94, 12.81, 14.49 and 12.31 dBm, PAE of 24.1, 18.1, 24.5 and 16.3 %, and a drain peak at 3.6 V of 5.41 V at tt, the highest. The README has the CI figures of this circuit. The tables below are of the first diode and the 1 kohm resistor and were not run again.
 
 Figures are from the work tree of 2026-12-23 with ngspice 45 in sign-off's mode (one thread, HSPICE compatibility). The power and margin runs below were made with a 200 um replica, so with the array at 7.5 uA/um (commit 3d8fff0). The landed circuit went back to 10 uA/um for IMD3, and there P1dB at ff_cold is 9.07 dBm with this generator (doc/rf_design.md, section Density against IMD3). The README has the figures of the landed circuit.
 
