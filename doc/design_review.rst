@@ -116,7 +116,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - critical
      - The driver took no part in the cancellation; IMD3 at tt stayed at -29.4 and -27.0 dBc whatever the driver current.
      - An IM3 budget sets the split of gain and the bias points, so the driver's third-order term counts at 6 dB back-off.
-     - doc/rf_design.md: with the damped interstage the worse sideband at tt moves only from -31.17 to -30.45 dBc as the driver code offset goes from 0 to 16. The model bench in the CI run of commit 797a09b gives -31.80 dBc at tt (transistor two-tone -31.73 dBc, agreement 0.07 dB). The driver's term is still small, so this stays open.
+     - doc/rf_design.md: with the damped interstage the worse sideband at tt moves only from -31.17 to -30.45 dBc as the driver code offset goes from 0 to 16. The model bench in the CI run of commit 797a09b gives -31.80 dBc at tt (transistor two-tone -31.73 dBc, agreement 0.07 dB). The driver's term is still small, so this stays open. On commit 4739392 the offset was swept again from 0 to 16 with the model bench at tt and ss_hot: IMD3 moved by at most 0.15 dB (doc/rf_design.md, section The driver's share on the circuit with the gate varactors), so AM-PM, not the gm3 balance, sets IMD3 here, and OFFSET stays 8.
    * - R22
      - critical
      - AM-PM at the interstage set IMD3; the phase at the power-stage gates moved by about 9 degrees up to 3 dB below P1dB.
@@ -146,7 +146,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - critical
      - On a load line of about 215 ohm drain to drain, P1dB and the 5.5 V drain peak shared a vcas window of 10 to 30 mV, and the replica-made vcas of 1.72 V at ff_cold put P1dB at 7.65 dBm there.
      - The output balun's primary at 0.68 of its inductance (158 ohm drain to drain at tt), CS and cascode arrays 440 um a side, the array at 7.5 uA/um (replica 200 um), and vcas from a generator shaped to the corners (doc/vcas_gen.md).
-     - The load and vcas sweep in doc/rf_design.md, section Load line and room (tools/load_sweep.py, schematic power stage, fixed vcas in design runs only), and the vcas margin runs in doc/vcas_gen.md (ss_hot and ff_cold only, at 7.5 uA/um). In the CI run of commit 720193d P1dB is 12.09 to 14.04 dBm at tt and the slow corners and 11.08 dBm at ff_cold, PAE 13.65 % there, drain peak at most 5.22 V. Open: the array stays at 10 uA/um for IMD3, and P1dB and PAE at ff_cold are pending (doc/rf_design.md, section Density against IMD3).
+     - The load and vcas sweep in doc/rf_design.md, section Load line and room (tools/load_sweep.py, schematic power stage, fixed vcas in design runs only), and the vcas margin runs in doc/vcas_gen.md (ss_hot and ff_cold only, at 7.5 uA/um). In the CI run of commit 4739392, with the gate varactors and a level stack that moves less with process (doc/vcas_gen.md, section Results), P1dB is 12.31 dBm at ff_cold and 12.81 to 14.94 dBm elsewhere, PAE at least 16.33 %, drain peak at most 5.41 V (tt). Every locked row is met, but by 0.31 dB at ff_cold and 0.09 V at tt (29 and 44 mV of vcas in the margin runs of doc/vcas_gen.md), not the 50 mV either way asked for; the reason is in doc/failures/vcas_corner_symmetry.md. Open for room.
    * - R27
      - high
      - tools/rf_design.py ran ngspice in its default mode, so its finding of a driver droop at ff_cold did not hold in sign-off's mode.
@@ -156,7 +156,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - high
      - IMD3 at ss_hot held by 0.24 dB, and the lower product was 0.7 to 1.35 dB worse than the upper at every corner.
      - The lower-product excess came from a 50 MHz ripple on the power-stage gate bias at the interstage centre tap; its MIM went from 30 to 100 um square (about 20 pF).
-     - Transistor two-tone at tt on copies of the circuit (doc/rf_design.md, section Lower IM3 product, doc/failures/centre_tap_beat.md): the excess fell from 1.14 to 0.12 dB. In the CI run of commit 720193d the model's imd3 is -30.36 dBc at ss_hot, its worst corner, so the 1.5 dB margin asked for is not reached. Open.
+     - Transistor two-tone at tt on copies of the circuit (doc/rf_design.md, section Lower IM3 product, doc/failures/centre_tap_beat.md): the excess fell from 1.14 to 0.12 dB. With the gate varactors (R22) the CI run of commit 4739392 gives the model's imd3 at -31.51 dBc at ss_hot, its worst corner, so the 1.5 dB asked for is just reached there. The transistor two-tone at tt now has its lower product 0.97 dB above the upper one, which was not run down.
    * - R29
      - medium
      - The two-tone level was set 10 dB below the input P1dB and landed at 5.57 to 6.51 dB of output back-off.

@@ -161,6 +161,20 @@ The worse sideband at tt is now -29.8 dBc in the transistor two-tone, where doc/
 
 With the driver at 2.77 mA the phase at the power-stage gates still moves by 4.3 degrees at -6 dBm of input, and most of it is already at the driver's drain (3.9 degrees), the other winding of the same interstage. The gate-phase row of our own stays pending with that figure.
 
+### The driver's share on the circuit with the gate varactors
+
+On commit 4739392 the model bench was run at tt and ss_hot with the driver code offset at 0, 4, 8, 12 and 16 (`signoff sim signoff/spurcal.toml model --corner C --samples 0` on copies with OFFSET changed in rtl/cal_ctrl.sv; the row at 8 is the CI run). At tt the bench also runs its transistor two-tone at the model's tone; at ss_hot it does not, so that column is the model only. Extracted power stage.
+
+| offset | tt: model IMD3 (dBc) | tt: transistor lower / upper (dBc) | tt: gain (dB) | ss_hot: model IMD3 (dBc) | ss_hot: gain (dB) |
+|---|---|---|---|---|---|
+| 0 | -32.80 | -32.59 / -33.60 | 20.30 | -31.41 | 18.77 |
+| 4 | -32.85 | -32.65 / -33.64 | 20.79 | -31.51 | 19.20 |
+| 8 | -32.92 | -32.65 / -33.62 | 21.15 | -31.51 | 19.54 |
+| 12 | -32.87 | -32.62 / -33.56 | 21.56 | -31.48 | 19.80 |
+| 16 | -32.77 | -32.58 / -33.49 | 21.86 | -31.51 | 20.00 |
+
+The gain is the model table's small-signal gain. Over the whole range the worse figure moves by at most 0.15 dB at tt and 0.10 dB at ss_hot: with AM-PM setting IMD3 (section Gate capacitance compensation), the driver's third-order term is too small to be seen, and OFFSET stays 8, where both corners are within 0.01 dB of their best and the gain is kept. The cancellation that the specification describes is therefore not what holds IMD3 in this circuit; the damped interstage and the gate varactors are.
+
 ## Two-tone over corners
 
 Worse sideband at 6 dB back-off, 1.2 kohm damping, interstage MIMs 1 to 2 % wider (the variant of the second row above), schematic, `tools/rf_design.py twotone --corner C --step 3`:

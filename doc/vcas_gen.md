@@ -55,6 +55,20 @@ At 7.5 uA/um every corner meets P1dB, PAE and the drain peak. `signoff sim signo
 
 ## Margin runs
 
+On the circuit of commit 4739392 (gate varactors, the 22 um by 2 um diode), each corner's power bench was run with the generator's output moved 50 mV down and up: `signoff sim signoff/spurcal.toml power --corner C --samples 0` on copies of that commit with a source under the level resistor (the `--trim` change of tools/load_sweep.py, design runs only), extracted power stage. Each corner at its own vrf for P1dB and PAE, and at 3.6 V for the drain peak:
+
+| corner | vcas - 50 mV: P1dB (dBm) / PAE (%) / peak at 3.6 V (V) | nominal (CI) | vcas + 50 mV |
+|---|---|---|---|
+| tt | 14.44 / 22.5 / 5.30 | 14.94 / 24.1 / 5.41 | 15.42 / 25.7 / 5.51 |
+| ss_hot | 12.26 / 16.8 / 4.87 | 12.81 / 18.1 / 4.95 | 13.30 / 19.3 / 5.03 |
+| ss_cold | 13.95 / 22.9 / 5.13 | 14.49 / 24.5 / 5.24 | 15.02 / 26.3 / 5.35 |
+| ff_cold | 11.75 / 15.1 / 4.87 | 12.31 / 16.3 / 4.95 | 12.83 / 17.6 / 5.04 |
+
+Two edges fall inside 50 mV: P1dB at ff_cold 50 mV low (11.75 dBm against 12) and the drain peak at tt 50 mV high (5.51 V against 5.5). Their room is about 29 mV and 44 mV of vcas. ss_hot and ss_cold keep 50 mV either way. The reason the two ends cannot both be widened by the generator is in doc/failures/vcas_corner_symmetry.md.
+
+### Earlier margin runs (first diode, 7.5 uA/um)
+
+
 tools/load_sweep.py has a design-only option, `--trim`, that puts a voltage source under the level resistor in its own copy of circuits/, so vrep and vcas move together and vcas_ok and the calibration run as usual. The power stage in these runs is the schematic, so the nominal rows differ from the extracted figures above. The command for one row is
 
 ```
