@@ -181,7 +181,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - medium
      - Records described an older circuit as the present one.
      - Records rerun on the new circuit name their commit, and those not rerun say so at their top.
-     - See each record. Not every record was rerun (README).
+     - On the circuits of commit 4739392: ``make twotone`` (doc/twotone.md), ``make crossings`` (doc/crossings.md, where two checks fail as they did before this landing), ``make gm3`` (doc/gm3_bias.md) and ``make datasheet-plots``; the README and datasheet tables from its CI run. doc/twotone.md says it is schematic only. Not every record was rerun (README).
    * - R39
      - medium
      - The routes outside the drawn power stage carried no estimated load.

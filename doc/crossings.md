@@ -1,6 +1,27 @@
 # Crossing runs
 
-This record was made on the circuit before commit a5f559f, which changed the output balun, the power-stage widths and the bias, and it has not been run again on the present circuit.
+## Run on the circuits of commit 4739392
+
+`make crossings` was run again on the circuits of commit 4739392 (gate varactors, the new vcas level stack), design decks only, schematic. The sign-off benches at the crossings (startup, ps_bias, main) were not run again. Two checks fail, and both failed the same way on a copy of commit 5aafecd, the circuit before this landing, run alongside:
+
+| block | bench | ss_cold_high | ff_hot_low | ff_cap_high | ss_cap_low |
+|---|---|---|---|---|---|
+| comparator | comparator_check, half-LSB decisions | correct | correct | correct | correct |
+| comparator | comparator_powerup | low at idle | same | same | same |
+| vcas_gen | vcas_ok, settling after a late reference (1 us max) | 1.25 us, fails | 1.01 us, fails | 1.29 us, fails | 0.99 us |
+| vcas_gen, power_stage | vcas_switch, vcas with cal_done high and low | 2.046 V, no shift | 1.914 V | 1.949 V | 2.011 V |
+| bias_dev | bias_dev_loop, phase margin of the power stage's loop / driver's loop | 83.6 / 102.7 deg | 90.2 / 117.8 deg | 82.2 / 105.5 deg | 100.0 deg / the driver's loop has -3.7 dB of DC gain, fails |
+| bias_dev | bias_dev_startup, replica and driver settling | 0 and 1.72 us | 0.02 and 0.94 us | 0 and 1.76 us | 0 and 1.00 us |
+| bias_ref | vrf_detect, rising trip point | 2.63 V | 2.54 V | 2.87 V | 2.36 V |
+| driver, passives, power_stage | rf_design ac at the trim code 2, output gain at 2.5 GHz and tilt | 18.37 dB, -1.22 dB | 11.55 dB, +0.50 dB | 19.13 dB, -1.41 dB | 12.36 dB, +0.67 dB |
+
+- vcas settling. Since the vcas MIM went to 20 pF (doc/failures/vcas_dip_code_step.md) the design deck's settling after a late reference is 1.0 to 1.3 us at the crossings, against the 1 us that the deck holds it to (5aafecd: 1.32 us at ss_cold_high, 1.34 us at ff_cap_high). At the locked corners the sign-off startup bench gives 0.16 to 0.40 us. Not mended here.
+- The driver's bias loop at ss_cap_low (slow devices, 85 C, vdd 1.62 V, resistors low). The driver DAC's node sits at 1.54 V of the 1.62 V supply, so the loop has no gain and its driver current is not held (5aafecd: -4.2 dB). The power stage's loop works there. Not mended here; the RF rows were not run at this crossing.
+- The ac runs hold the trim at code 2, the reset value, so their tilts are not the trimmed tilts of the sign-off sparam bench.
+- At ff_hot_low, with the least gain of the four in the ac runs, two sign-off benches were run: `signoff sim signoff/spurcal.toml main --corner ff_cold --samples 0 --at temp=85 --at vdd=1.62 --at vrf=3.0` gives 16.83 dB of whole-circuit gain, 97.02 cycles and an Iq error of 4.37 %, and `... sparam` with the same settings gives 17.15 dB with trim code 1 and a tilt of +1.19 dB, outside the -1 to 1 dB of our own tilt row (K at least 204). The crossing keeps the ff_cold corner's res and cap corners. The tilt there is listed, not mended. The ac runs' 'output' gain is the stage chain's, not the transducer gain of main, so the two differ.
+
+The older record below was made on the circuit before commit a5f559f.
+
 
 The locked corners pair the slow devices with heat or cold at the low supplies and the fast devices with cold at the high supplies. The specification's ranges also allow the crossings below, and each block's shortest bench was run once at them before the corners were closed. The crossing corners are in tools/crossings.toml.
 

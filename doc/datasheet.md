@@ -86,7 +86,7 @@ reg_sel, reg_din and reg_dout form a serial port synchronous to clk. With reg_se
 
 ## Results
 
-Every figure comes from the CI run of commit 4739392 on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads, including the routes outside the drawn stage. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors, with the tones set for a total output 6 dB below P1dB; the model bench's own transistor two-tone at tt (agreement row) is the evidence behind it. doc/twotone.md, the transistor two-tone at every corner, predates this circuit. doc/datasheet.md has the same table with the pins, the timing and the curves. The worst corner is the one nearest its limit.
+Every figure comes from the CI run of commit 4739392 on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads, including the routes outside the drawn stage. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors, with the tones set for a total output 6 dB below P1dB; the model bench's own transistor two-tone at tt (agreement row) is the evidence behind it. doc/twotone.md has the transistor two-tone at every corner (`make twotone` on the circuits of commit 4739392, every block a schematic, so about 3 dB better than the extracted stage at tt). doc/datasheet.md has the same table with the pins, the timing and the curves. The worst corner is the one nearest its limit.
 
 | row | limit | typical (tt) | worst corner | from | status |
 |---|---|---|---|---|---|
