@@ -55,6 +55,8 @@ The stretch row (IMD3 advantage) gates nothing and is missed at every corner. Th
 
 At ff_cold the power stage still sits above its gm3 zero crossing (8.71 uA/um at its vcas of 1.925 V, from the model bench of the CI run, against the calibrated 10 uA/um), so there the cancellation that the specification describes does not hold and the stage compresses from small signal on; its IMD3 is met because the two-tone is set 6 dB below that early P1dB. In the transistor two-tone at tt the lower product is 0.97 dB above the upper one (-32.65 against -33.62 dBc), up from about 0.1 dB before the varactors; their bias node is the likely path, as the centre tap was (doc/rf_design.md, section Lower IM3 product), and this was not run down.
 
+The crossing runs of the specification's ranges (doc/crossings.md, design decks on the circuits of commit 4739392) find three cases outside their checks, listed and not mended: the design deck's vcas settling after a late reference takes 1.0 to 1.3 us against 1 us at three crossings, the driver's bias loop has no gain at ss_cap_low (its DAC node sits 0.08 V below vdd), and the trimmed tilt at ff_hot_low is +1.19 dB. The first two fail the same way on the circuit before this landing.
+
 ## Design records
 
 Design runs outside sign-off are recorded in doc/: the RF tuning, the damping and the IM3 budget (doc/rf_design.md), the transistor two-tone at each corner (doc/twotone.md, `make twotone`), the cascode-gate generator (doc/vcas_gen.md, `make vcas-ok`, `make vcas-switch`), the bias devices, their supply currents and the bias_ok hold (doc/bias_dev.md, doc/bias_ok.md, `make bias-dev`, `make bias-current`, `make vrf-detect`), the layout (doc/power_stage_layout.md, `make layout`), the model and its curves (doc/model.md, `make imd3-curve`, `make model-settle`), the logic, its flow and its supply current (doc/logic.md, doc/flow.md, `make logic-bench`, `make flow`, `make logic-current`), the datasheet curves (`make datasheet-plots`), the crossing runs (doc/crossings.md, `make crossings`), the gm3 sweep (doc/gm3_bias.md, `make gm3`) and the comparator checks (doc/comparator_check.md, `make comparator-check`, `make comparator-powerup`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.

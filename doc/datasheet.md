@@ -137,6 +137,8 @@ The stretch row (IMD3 advantage) gates nothing and is missed at every corner. Th
 
 At ff_cold the power stage still sits above its gm3 zero crossing (8.71 uA/um at its vcas of 1.925 V, from the model bench of the CI run, against the calibrated 10 uA/um), so there the cancellation that the specification describes does not hold and the stage compresses from small signal on; its IMD3 is met because the two-tone is set 6 dB below that early P1dB. In the transistor two-tone at tt the lower product is 0.97 dB above the upper one (-32.65 against -33.62 dBc), up from about 0.1 dB before the varactors; their bias node is the likely path, as the centre tap was (doc/rf_design.md, section Lower IM3 product), and this was not run down.
 
+The crossing runs of the specification's ranges (doc/crossings.md, design decks on the circuits of commit 4739392) find three cases outside their checks, listed and not mended: the design deck's vcas settling after a late reference takes 1.0 to 1.3 us against 1 us at three crossings, the driver's bias loop has no gain at ss_cap_low (its DAC node sits 0.08 V below vdd), and the trimmed tilt at ff_hot_low is +1.19 dB. The first two fail the same way on the circuit before this landing.
+
 ## Curves
 
 Every curve is made by `make datasheet-plots` from simulation output, last run on the circuits of commit 4739392. The gain and power curves come from the sign-off benches through `signoff sim` (extracted power stage, other blocks as schematics), the gm3 sweep from `make gm3` (schematic) and the IMD3 curve from `make imd3-curve` (model and schematic transistors).
