@@ -15,9 +15,9 @@ xvarn vpc gn vpc vpc sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=60 as=60 pd=4
 * vpc = ibps + 0.64 x Vsg of a pfet diode near its threshold
 * ibps is the gates' rest level (no DC flows in the centre tap's resistor), and
 * the diode's Vsg follows the varactors' threshold over process and temperature.
-* The fraction puts vpc 0.43 V above the gates at tt, where the varactors turn on
-* about 0.3 V into the swing's low half.
-xrfeed vrf_aux top vss sky130_fd_pr__res_high_po_0p35 l=150 $ about 10 uA, Vsg moves 20 to 40 mV over vrf 3.0 to 3.6 V
+* The fraction puts vpc 0.43 to 0.45 V above the gates at tt (schematic operating point of
+* this block with ibps held, design deck not kept), about 0.3 V short of a pfet threshold.
+xrfeed vrf_aux top vss sky130_fd_pr__res_high_po_0p35 l=150 $ about 12 uA at tt, Vsg moves 30 to 60 mV over vrf 3.0 to 3.6 V
 xpdio top ibps ibps top sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near threshold at a few uA
 xrdiv1 top vpc vss sky130_fd_pr__res_high_po_0p35 l=36 $ upper leg, 0.36 of the divider
 xrdiv2 vpc ibps vss sky130_fd_pr__res_high_po_0p35 l=64 $ lower leg, 0.64

@@ -59,7 +59,7 @@ The row labelled 0.6 kohm was a resistor of about half the value of the kept one
 
 ### Gate capacitance compensation
 
-Where the AM-PM comes from. The power bench's staircase (`signoff sim signoff/spurcal.toml power --corner tt --samples 0` on commit 5aafecd, extracted power stage) was split by node with a scratch script (tones.staircase_phasors on power.dat, not kept). Up to -10.5 dBm of input, the level of the two-tone's envelope peak, the output phase turns by 6.84 degrees: 2.78 degrees from the source to the driver drains, 0.33 degrees from the driver drains to the power-stage gates, 3.73 degrees in the power stage from its gates to its drains, and none in the output balun. The driver-drain figure is mostly the interstage as the driver sees it, detuned by the power stage's gate capacitance. The model's tables show the same: at ss_hot the output phase turns by 7.8 degrees by the envelope peak, which alone gives about -29 dBc of IM3 (a phase of k A^2 gives sidebands of a quarter of the peak phase, in radians), and the driver's code offset moved IMD3 by under 0.05 dB (offsets 4, 8 and 12 at ss_hot with vcas 0.1 V up: -29.65, -29.69 and -29.68 dBc). AM-PM, not the gm3 balance, set the IMD3 row.
+Where the AM-PM comes from. The power bench's staircase (`signoff sim signoff/spurcal.toml power --corner tt --samples 0` on commit 5aafecd, extracted power stage) was split by node with a scratch script (tones.staircase_phasors on power.dat, not kept). Up to -10.5 dBm of input, the level of the two-tone's envelope peak, the output phase turns by 6.84 degrees: 2.78 degrees from the source to the driver drains, 0.33 degrees from the driver drains to the power-stage gates, 3.73 degrees in the power stage from its gates to its drains, and none in the output balun. The driver-drain figure is mostly the interstage as the driver sees it, detuned by the power stage's gate capacitance. The model bench's tables (design runs of `signoff sim signoff/spurcal.toml model --corner ss_hot --samples 0` on copies of commit 5aafecd with vcas 0.1 V up, extracted power stage) show the same: at ss_hot the output phase turns by 7.8 degrees by the envelope peak, which alone gives about -29 dBc of IM3 (a phase of k A^2 gives sidebands of a quarter of the peak phase, in radians), and the driver's code offset moved IMD3 by under 0.05 dB (offsets 4, 8 and 12 at ss_hot with vcas 0.1 V up: -29.65, -29.69 and -29.68 dBc). AM-PM, not the gm3 balance, set the IMD3 row.
 
 The power stage idles at about 10 uA/um, so its gates are inverted at rest and the low half of the swing turns them off: their mean capacitance falls as the drive rises. circuits/gate_comp.spice puts a pfet_01v8 (400 um by 0.15 um) on each gate with its source, drain and well at vpc, a little less than a pfet threshold above the gates' rest level. It is off at rest, and the low half of the swing turns it on, so its mean capacitance rises with the drive. vpc is the gates' rest level (ibps, which the centre tap's resistor passes with no DC drop) plus 0.64 of the Vsg of a pfet diode near its threshold, fed with about 10 uA from vrf_aux, so it follows the varactors' threshold over the corners. A 20 pF MIM holds vpc against the varactors' even-order charge, as xcct does on the centre tap.
 
@@ -78,7 +78,7 @@ An earlier try had the source at vdd (90 um by 0.5 um), 1.3 V above the gates, w
 | 400 um, 1.2 V | tt | | 2.25 |
 | 400 um, 1.4 V | tt | | 2.56 |
 
-The gates rest at 0.76 V at tt and 0.77 V at ss_hot, so the best vpc lies 0.33 to 0.43 V above them. With the varactors the driver-drain share of the phase at -10.5 dBm fell from 2.78 to 2.08 degrees (200 um) and the power stage's own share stayed at 3.73 degrees: the stage's AM-PM between its gates and drains is not a gate-capacitance effect and is not compensated here.
+The gates rest at 0.76 V at tt and 0.77 V at ss_hot (mean gate voltage at the lowest level of the power bench, design runs on copies of commit 5aafecd, extracted power stage), so the best vpc lies 0.33 to 0.43 V above them. With the varactors the driver-drain share of the phase at -10.5 dBm fell from 2.78 to 2.08 degrees (200 um) and the power stage's own share stayed at 3.73 degrees: the stage's AM-PM between its gates and drains is not a gate-capacitance effect and is not compensated here.
 
 The varactors add capacitance on the gates at rest, about as much as 400 um of pfet held off. With the fixed gate MIMs removed the trim searches chose code 0 at tt with a tilt of +1.08 dB, so the interstage secondary was shortened from 1.053 nH to 0.98 nH a half (series loss scaled alike, Q and k kept): `signoff sim signoff/spurcal.toml sparam --corner C --samples 0` then gives tilts of -0.48, -0.09 and +0.32 dB at tt for 0.99, 0.96 and 0.93 nH, and at 0.96 nH +0.52 dB at ss_hot, +0.94 dB at ss_cold and -0.01 dB at ff_cold. At 0.98 nH the cap-low corner picked code 1 with +1.47 dB of tilt, and its response peaked at 2.57 GHz: the switched MIMs' own loss pulled the most-gain pick one code low. The trim switches were therefore doubled (nf 10 and 20 in circuits/spurcal.spice). Then 0.98, 0.97, 0.96 and 0.95 nH gave tilts (tt, ss_hot, ss_cold, ff_cold) of -0.66, -0.19, +0.24, +1.31 dB; -0.52, -0.05, +0.38, +1.43 dB; -0.39, +0.08, +0.51, -0.15 dB; and -0.25, +0.22, +0.65, -0.01 dB, the cap-low corner picking code 2 from 0.96 nH down. We took 0.955 nH a half (3.63 nH differential), a little away from that flip, and sparam there gives -0.32, +0.15, +0.58 and -0.08 dB with codes 1, 0, 0 and 2 (design runs on the work tree of 2026-12-23; the CI figures are in the README).
 

@@ -36,7 +36,7 @@ vcas_ok only tells that vcas has settled to the present reference. A reference t
 
 ## Results
 
-The gate varactors of circuits/gate_comp.spice gave 1.3 to 2.5 dB of IMD3, which paid for more vcas. The level stack now has a longer and wider diode (W = 22 um, L = 2 um, about 7 uA/um) over a 300 ohm resistor, in place of the 5 um by 0.5 um diode at 30 uA/um over 1 kohm. A longer diode at a lower density moves less with process than the short one with its larger resistor: relative to tt, ff_cold is 0.065 V lower against 0.095 V, and ss_hot 0.045 V higher against 0.083 V. An operating point of bias_ref and vcas_gen alone (design deck, not kept) gives 1.991, 2.036, 2.040 and 1.926 V at tt, ss_hot, ss_cold and ff_cold at their own vrf, against 1.955, 2.038, 2.059 and 1.860 V with the first diode and a 1.3 kohm resistor. With it the power bench (design runs on the work tree of 2026-12-23, extracted power stage) gives P1dB of 14.94, 12.81, 14.49 and 12.31 dBm, PAE of 24.1, 18.1, 24.5 and 16.3 %, and a drain peak at 3.6 V of 5.41 V at tt, the highest. The README has the CI figures of this circuit. The tables below are of the first diode and the 1 kohm resistor and were not run again.
+The gate varactors of circuits/gate_comp.spice gave 1.3 to 2.5 dB of IMD3, which paid for more vcas. The level stack now has a longer and wider diode (W = 22 um, L = 2 um, about 7 uA/um) over a 300 ohm resistor, in place of the 5 um by 0.5 um diode at 30 uA/um over 1 kohm. A longer diode at a lower density moves less with process than the short one with its larger resistor: relative to tt, ff_cold is 0.065 V lower against 0.095 V, and ss_hot 0.045 V higher against 0.083 V. A schematic operating point of bias_ref and vcas_gen alone (design deck, not kept) gives 1.991, 2.036, 2.040 and 1.926 V at tt, ss_hot, ss_cold and ff_cold at their own vrf, against 1.955, 2.038, 2.059 and 1.860 V with the first diode and a 1.3 kohm resistor. With it the power bench (design runs on the work tree of 2026-12-23, extracted power stage) gives P1dB of 14.94, 12.81, 14.49 and 12.31 dBm, PAE of 24.1, 18.1, 24.5 and 16.3 %, and a drain peak at 3.6 V of 5.41 V at tt, the highest. The README has the CI figures of this circuit. The tables below are of the first diode and the 1 kohm resistor and were not run again.
 
 Figures are from the work tree of 2026-12-23 with ngspice 45 in sign-off's mode (one thread, HSPICE compatibility). The power and margin runs below were made with a 200 um replica, so with the array at 7.5 uA/um (commit 3d8fff0). The landed circuit went back to 10 uA/um for IMD3, and there P1dB at ff_cold is 9.07 dBm with this generator (doc/rf_design.md, section Density against IMD3). The README has the figures of the landed circuit.
 

@@ -8,7 +8,7 @@ Design runs of `signoff sim signoff/spurcal.toml power|model --corner C --sample
 
 | change | corner | P1dB (dBm) | PAE (%) | drain peak at 3.6 V (V) | IMD3, model (dBc) |
 |---|---|---|---|---|---|
-| none (CI of 720193d) | ff_cold | 11.08 | 13.65 | | -31.76 |
+| none (CI of 720193d, model for IMD3) | ff_cold | 11.08 | 13.65 | | -31.76 |
 | vcas +0.15 V (1.98 V) | ff_cold | 12.73 | 17.4 | 5.02 | -30.89 |
 | vcas +0.30 V (2.13 V) | ff_cold | 14.65 | 22.9 | 5.37 | -29.96 |
 | density x 0.85 | ff_cold | 13.35 | 19.3 | 5.13 | -30.06 |
@@ -19,7 +19,7 @@ Either lever lifts P1dB at ff_cold, and IMD3 falls by about as much as P1dB rise
 
 ## Why vcas alone cannot do it
 
-Every corner's vcas window, read from these runs and the CI figures, wants ss_hot and ff_cold both above tt: ss_hot about 0.1 V up for 13 dBm, ff_cold 0.2 to 0.3 V up, while tt cannot rise more than about 0.05 V before its drain peak at 3.6 V (5.22 V at 1.916 V, about 2.3 V per V of vcas) reaches the 5.3 V aim. An operating point of each candidate element at the four corners (a design deck with ideal currents, not kept) shows why no stack of them does that. As deviations from tt (ss_hot, ss_cold, ff_cold) in volts: thick pfet diode at 30 uA/um +0.064, +0.084, -0.066; thick nfet diode +0.062, +0.062, -0.055; thin nfet diode at 10 uA/um +0.016, +0.066, -0.038; thin pfet diode at 1 uA/um -0.055, +0.207, +0.064; a res_high_po_0p35 at 20 uA +0.14, +0.072, -0.144. For each, the ss_hot and ff_cold deviations are nearly equal and opposite, because ss_hot and ff_cold are opposite in both process and temperature. Any sum or difference of them keeps that, so a generator that raises ff_cold lowers ss_hot by about as much, and ss_hot had 0.34 dB of P1dB to give (12.34 dBm with the varactors and the first level). A wanted shape that is higher at both ends than in the middle needs a nonlinear generator, for example the larger of two level stacks.
+Every corner's vcas window, read from these runs and the CI figures, wants ss_hot and ff_cold both above tt: ss_hot about 0.1 V up for 13 dBm, ff_cold 0.2 to 0.3 V up, while tt cannot rise more than about 0.05 V before its drain peak at 3.6 V (5.22 V at 1.916 V, about 2.3 V per V of vcas) reaches the 5.3 V aim. A schematic operating point of each candidate element at the four corners (a design deck with ideal currents, not kept) shows why no stack of them does that. As deviations from tt (ss_hot, ss_cold, ff_cold) in volts: thick pfet diode at 30 uA/um +0.064, +0.084, -0.066; thick nfet diode +0.062, +0.062, -0.055; thin nfet diode at 10 uA/um +0.016, +0.066, -0.038; thin pfet diode at 1 uA/um -0.055, +0.207, +0.064; a res_high_po_0p35 at 20 uA +0.14, +0.072, -0.144. For each, the ss_hot and ff_cold deviations are nearly equal and opposite, because ss_hot and ff_cold are opposite in both process and temperature. Any sum or difference of them keeps that, so a generator that raises ff_cold lowers ss_hot by about as much, and ss_hot had 0.34 dB of P1dB to give (12.34 dBm with the varactors and the first level). A wanted shape that is higher at both ends than in the middle needs a nonlinear generator, for example the larger of two level stacks.
 
 ## Why the density target is the better lever, and why it is not built
 
