@@ -11,6 +11,7 @@ spurcal bias_dev loop gain: both follower loops opened at their sense ports
 .include ../circuits/driver.spice
 .include ../circuits/power_stage.spice
 .include ../circuits/passives.spice
+.include ../circuits/gate_comp.spice
 
 * supplies and reference
 vvdd vdd 0 {vdd}
@@ -32,8 +33,8 @@ xdacd vdd 0 idacd low low low low high high low dacdrv idac6
 
 * loops opened at the follower gates: closed for DC through 1 GH, driven
 * through 1 F in the AC runs
-xbdp dacps fbp ibps vcas vdd 0 bias_dev w=90 nf=18 shift=3.5
-xbdd dacdrv fbd ibdrv vcas vdd 0 bias_dev w=15 nf=3 shift=4.25
+xbdp dacps fbp ibps vcas vdd 0 bias_dev w=35 nf=7 shift=3.5 load=10
+xbdd dacdrv fbd ibdrv vcas vdd 0 bias_dev w=5 nf=1 shift=34 load=80
 lbrp dacps fbp 1g
 cbrp fbp injp 1
 vinjp injp 0 dc 0 ac 0
@@ -41,12 +42,13 @@ lbrd dacdrv fbd 1g
 cbrd fbd injd 1
 vinjd injd 0 dc 0 ac 0
 
-* both stages as the gate loads, replica off as after calibration
+* both stages and the gate varactors as the gate loads, replica off as after calibration
 vdone done 0 {vdd}
 vdonen donen 0 0
 xdrv rf_in rf_in ddp ddn vcas ibdrv 0 driver
 xps gp gn pdp pdn vcas ibps irep done donen vrf 0 power_stage
 xpas ddp ddn vrf gp gn ibps pdp pdn vrf rf_out 0 passives
+xgc gp gn ibps vrf 0 gate_comp
 rin rf_in 0 25
 rout rf_out 0 50
 virep vrf irep 0

@@ -1,4 +1,4 @@
-spurcal bias_dev start-up: both follower loops from zero supplies, then a code step
+spurcal bias_dev start-up: both follower loops from zero supplies, then code steps
 
 * corner.spice and cells.spice are written by the runner into the working
 * folder: kit models and corner parameters, and the standard cells
@@ -11,6 +11,7 @@ spurcal bias_dev start-up: both follower loops from zero supplies, then a code s
 .include ../circuits/driver.spice
 .include ../circuits/power_stage.spice
 .include ../circuits/passives.spice
+.include ../circuits/gate_comp.spice
 
 * supplies and reference
 vvdd vdd 0 pwl(0 0 1u {vdd})
@@ -28,21 +29,30 @@ xlcmp icmp icmp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=3.19 as=3.
 
 * codes held from power-up: 32 with the half cell and 48; the power-stage
 * code steps to 40 at 6 us, the search's step after the MSB
-vstep step 0 pwl(0 0 6u 0 6.001u {vdd})
-xdacp vdd 0 idacp low low low step low high high dacps idac6
+* From 8 us the power-stage code runs the SAR's end checks as main does: 0
+* (the wait), 1 at 11 us and 63 at 11.4 us. Leaving code 1 is the largest
+* step the bias line takes, and the replica must be well above its target
+* by the time the comparator is read.
+vb0 b0 0 pwl(0 0 11u 0 11.001u {vdd})
+vb3 b3 0 pwl(0 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0 11.4u 0 11.401u {vdd})
+vb5 b5 0 pwl(0 {vdd} 8u {vdd} 8.001u 0 11.4u 0 11.401u {vdd})
+vbmid bmid 0 pwl(0 0 11.4u 0 11.401u {vdd})
+vbh bh 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)
+xdacp vdd 0 idacp b0 bmid bmid b3 bmid b5 bh dacps idac6
 xdacd vdd 0 idacd low low low low high high low dacdrv idac6
 
 * loops closed as in the top netlist
-xbdp dacps dacps ibps vcas vdd 0 bias_dev w=90 nf=18 shift=3.5
-xbdd dacdrv dacdrv ibdrv vcas vdd 0 bias_dev w=15 nf=3 shift=4.25
+xbdp dacps dacps ibps vcas vdd 0 bias_dev w=35 nf=7 shift=3.5 load=10
+xbdd dacdrv dacdrv ibdrv vcas vdd 0 bias_dev w=5 nf=1 shift=34 load=80
 
-* both stages as the gate loads, replica on as while calibrating, its drain
-* held at vrf through a current probe
+* both stages and the gate varactors as the gate loads, replica on as while
+* calibrating, its drain held at vrf through a current probe
 vdone done 0 0
 vdonen donen 0 {vdd}
 xdrv rf_in rf_in ddp ddn vcas ibdrv 0 driver
 xps gp gn pdp pdn vcas ibps irep done donen vrf 0 power_stage
 xpas ddp ddn vrf gp gn ibps pdp pdn vrf rf_out 0 passives
+xgc gp gn ibps vrf 0 gate_comp
 rin rf_in 0 25
 rout rf_out 0 50
 virep vrf irep 0
@@ -56,7 +66,7 @@ cw_dacdrv dacdrv 0 20f
 .control
 set num_threads=1
 save i(virep) i(vvrf) v(dacps) v(dacdrv) v(ibps) v(ibdrv)
-tran 2n 8u 0 5n
+tran 2n 11.8u 0 5n
 let irep = i(virep)
 let idrv = -i(vvrf) - irep
 
@@ -84,11 +94,17 @@ let step_dev = abs(irep / rep_after - 1)
 meas tran step_in_band when step_dev=0.01 fall=last from=6u to=7.9u
 let step_settle_ns = (step_in_band - 6u) * 1e9
 let step_ratio = rep_after / rep_before
+
+* end check at code 63: shortfall of the replica 150 ns after the step,
+* against the settled current at 40 and the half cell scaled to 63
+meas tran rep_end find irep at=11.55u
+let end_short_pct = 100 * (1 - rep_end / (rep_after * 63 / 40.5))
 let replica_ma = rep_before * 1e3
 echo "replica_ma = $&replica_ma"
 echo "startup_rep_us = $&startup_rep_us"
 echo "startup_drv_us = $&startup_drv_us"
 echo "step_ratio = $&step_ratio"
 echo "step_settle_ns = $&step_settle_ns"
+echo "end_short_pct = $&end_short_pct"
 .endc
 .end

@@ -30,20 +30,22 @@ xnmin sin iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 xncin iref vcn sin vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
 xnmcmp scmp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
 xnccmp icmp vcn scmp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
-xnmdp sdp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror unit, 20 um2 for matching
-xncdp idacp vcn sdp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low Vdsat
-xnmdd sdd iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.35 of a unit, sets the driver current
-xncdd idacd vcn sdd vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode at the unit's density
+xnmdp sdp iref vss vss sky130_fd_pr__nfet_01v8 w=7.84 l=1 ad=2.274 as=2.274 pd=16.26 ps=16.26 $ 0.39 of a unit for the 35 um copy, trimmed to the array current
+xncdp idacp vcn sdp vss sky130_fd_pr__nfet_01v8 w=7.84 l=0.5 ad=2.274 as=2.274 pd=16.26 ps=16.26 $ cascode at the unit's density
+xnmdd sdd iref vss vss sky130_fd_pr__nfet_01v8 w=2.54 l=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ about 0.11 x iref, sets the driver current
+xncdd idacd vcn sdd vss sky130_fd_pr__nfet_01v8 w=2.54 l=0.5 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ cascode at the unit's density
 
 * vrf_aux detector
 * The sensed current (vrf_aux - Vgs) / R is set against a 10 uA copy of iref,
 * so the trip point is near 2.8 V. While vrf_ok is low a further 1 uA copy
 * is added, which gives about 0.2 V of hysteresis.
-xrok vrf_aux okd vss sky130_fd_pr__res_high_po w=0.35 l=168 $ about 170 kohm, trips near 2.85 V at ss and 2.6 V at tt
-xnokd okd okd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense diode
-xnokm okm okd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of okd
-xpokd okm okm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the sense current up
-xpokm okc okm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of pokd
+* The sense pairs are 4/2: at 2/1 their mismatch alone gave 0.12 V of trip
+* sigma, and 6 of 20 slow-cold samples never tripped below 3.0 V.
+xrok vrf_aux okd vss sky130_fd_pr__res_high_po w=0.35 l=168 $ about 170 kohm, trips near 2.8 V at ss and 2.55 V at tt
+xnokd okd okd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sense diode
+xnokm okm okd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of okd
+xpokd okm okm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the sense current up
+xpokm okc okm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of pokd
 xnoks sok iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, a fifth of a mirror unit
 xnoksc okc vcn sok vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xnokh sokh iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA of hysteresis

@@ -45,15 +45,18 @@ xbdi bdone vss vss vdd vdd bdone_n sky130_fd_sc_hd__inv_2
 xbt0 lt0 vss vss vdd vdd bt0 sky130_fd_sc_hd__buf_2
 xbt1 lt1 vss vss vdd vdd bt1 sky130_fd_sc_hd__buf_2
 
-* DACs; the driver's runs from 0.35 x iref and has no half cell
+* DACs; the driver's runs from about 0.11 x iref and has no half cell
 xdacp vdd vss idacp bp0 bp1 bp2 bp3 bp4 bp5 bph dacps idac6
 xdacd vdd vss idacd bd0 bd1 bd2 bd3 bd4 bd5 vss dacdrv idac6
 
-* bias devices, mirroring 1:9.8 into the power-stage array and 1:10.7 into the driver
-* The driver's copy has 2.25 um2 against the 10 um2 wanted for matching. Its
-* mismatch only moves the driver current, which no row holds to a few per cent.
-xbdp dacps dacps ibps vcas vdd vss bias_dev w=90 nf=18 shift=3.5
-xbdd dacdrv dacdrv ibdrv vcas vdd vss bias_dev w=15 nf=3 shift=4.25
+* bias devices, mirroring 1:25 into the power-stage array and 1:32 into the driver
+* Both copies are below the 10 um2 wanted for matching, to keep vdd under 1 mA.
+* The power stage's mismatch only moves its code. The driver's moves its
+* current, which no row holds to a few per cent.
+* The power-stage follower keeps a 10 um load: its bias line also charges the
+* centre tap's 20 pF, and a weaker follower failed the end check at ss_cold.
+xbdp dacps dacps ibps vcas vdd vss bias_dev w=35 nf=7 shift=3.5 load=10
+xbdd dacdrv dacdrv ibdrv vcas vdd vss bias_dev w=5 nf=1 shift=34 load=80
 
 * calibration comparator
 xcmp vdd vrf_aux vss irep icmp cmp comparator

@@ -110,9 +110,12 @@ PORTS = ("gp", "gn", "ibias", "dp", "dn", "irep", "vcas")
 
 
 def column_kinds():
-    """Sides interleaved p n p n ... from each end inwards, mirrored, with the replica at the centre."""
-    assert SIDE_FINGERS % (2 * FINGERS_PER_COLUMN) == 0 and REPLICA_FINGERS % FINGERS_PER_COLUMN == 0
-    half = ["p", "n"] * (SIDE_FINGERS // FINGERS_PER_COLUMN // 2)
+    """Sides interleaved in pairs p p n n ... from each end inwards, mirrored, with the replica at the centre.
+
+    Pairs halve the p-to-n boundaries, where the two sides' middle strips sit 0.3 um apart.
+    """
+    assert SIDE_FINGERS % (4 * FINGERS_PER_COLUMN) == 0 and REPLICA_FINGERS % FINGERS_PER_COLUMN == 0
+    half = ["p", "p", "n", "n"] * (SIDE_FINGERS // FINGERS_PER_COLUMN // 4)
     replica = ["replica"] * (REPLICA_FINGERS // FINGERS_PER_COLUMN)
     dummies = ["dummy"] * DUMMY_COLUMNS
     return dummies + half + replica + half[::-1] + dummies

@@ -14,7 +14,8 @@ bias-dev: $(SPICE_INIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(SPICE_INIT) python3 $(ROOT)/tools/corner_deck.py $(ROOT)/benches/bias_dev_loop.sp \
 		--build $(BIAS_DEV_BUILD)/loop --max ps_phase_lag_deg=120 --max drv_phase_lag_deg=120
 	SPICE_USERINIT_DIR=$(SPICE_INIT) python3 $(ROOT)/tools/corner_deck.py $(ROOT)/benches/bias_dev_startup.sp \
-		--build $(BIAS_DEV_BUILD)/startup --max startup_rep_us=5 --max startup_drv_us=5 --max step_settle_ns=100
+		--build $(BIAS_DEV_BUILD)/startup --max startup_rep_us=5 --max startup_drv_us=5 --max step_settle_ns=100 \
+		--max end_short_pct=15
 
 # Supply currents after calibration, codes held
 .PHONY: bias-current

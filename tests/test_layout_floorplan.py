@@ -42,12 +42,14 @@ def test_order_is_mirrored_with_dummies_outside():
     assert "dummy" not in kinds[1:-1]
 
 
-def test_sides_interleave_and_replica_is_one_block():
+def test_sides_interleave_in_pairs_and_replica_is_one_block():
     kinds = [kind for kind in column_kinds() if kind != "dummy"]
     replica = [i for i, kind in enumerate(kinds) if kind == "replica"]
     assert replica == list(range(replica[0], replica[-1] + 1))
     sides = kinds[:replica[0]]
-    assert all(a != b for a, b in zip(sides, sides[1:]))
+    runs = [sides[i:i + 2] for i in range(0, len(sides), 2)]
+    assert all(len(run) == 2 and run[0] == run[1] for run in runs)
+    assert all(a[0] != b[0] for a, b in zip(runs, runs[1:]))
 
 
 def test_array_to_replica_is_the_schematic_ratio():

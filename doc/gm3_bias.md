@@ -1,6 +1,6 @@
 # gm3 bias points of the driver and power stage
 
-The power stage biases its nfet_01v8 common-source devices (L = 0.15 um) in deep class AB, below the density where gm3 of the device crosses zero, so its gm3 is positive. The driver uses the same device in light class AB above that density, where gm3 is negative, and the two third-order products cancel (Jin et al., "A highly linear fully integrated CMOS power amplifier with an analog predistortion technique", sections 2 and 3). Both densities are set by the DACs. The power-stage DAC runs from a 50 uA copy of iref with a unit of iref / 2 into a 90 um bias device that mirrors into 440 um per side. The driver DAC runs from 0.35 x iref with a unit of 0.175 x iref into a 15 um bias device that mirrors into 80 um per side, and its code is the power-stage code plus OFFSET = 8.
+The power stage biases its nfet_01v8 common-source devices (L = 0.15 um) in deep class AB, below the density where gm3 of the device crosses zero, so its gm3 is positive. The driver uses the same device in light class AB above that density, where gm3 is negative, and the two third-order products cancel (Jin et al., "A highly linear fully integrated CMOS power amplifier with an analog predistortion technique", sections 2 and 3). Both densities are set by the DACs. The power-stage DAC runs from 0.39 x iref into a 35 um bias device that mirrors into 440 um per side. The driver DAC runs from about 0.11 x iref into a 5 um bias device that mirrors into 80 um per side, and its code is the power-stage code plus OFFSET = 8. Both give the stage currents at a code that the earlier 90 um and 15 um copies gave (doc/bias_dev.md).
 
 ## How the figures were made
 

@@ -8,7 +8,7 @@ The power stage and its replica are drawn by layout/power_stage.py, a klayout.db
 
 ## Floorplan
 
-Every finger is 5 um wide. The array is built from columns at a 2.2 um pitch, and each column holds two CS fingers (nfet_01v8, L = 0.15 um) below two cascode fingers (nfet_g5v0d10v5, L = 0.5 um) of the same side. There are 77 columns, from left to right: one dummy, 30 columns alternating p and n, 15 replica columns, the same 30 mirrored, and one dummy. That gives 60 fingers a side in both arrays and 30 in the replica, so N = 4 as in the schematic.
+Every finger is 5 um wide. The array is built from columns at a 2.2 um pitch, and each column holds two CS fingers (nfet_01v8, L = 0.15 um) below two cascode fingers (nfet_g5v0d10v5, L = 0.5 um) of the same side. There are 105 columns, from left to right: one dummy, 44 columns of the two sides in pairs (p p n n and so on), 15 replica columns, the same 44 mirrored, and one dummy. That gives 88 fingers a side and 30 in the replica, so N = 5.87 as in the schematic.
 
 The cell is stacked in horizontal bands, bottom up:
 
@@ -34,7 +34,9 @@ The four switches of the replica's cascode gate sit to the right of the array, i
 
 ## Matching
 
-The p and n columns alternate from each end inwards and the order is mirrored about the centre, so the p side, the n side and the replica all have their centroid on the centre column (tests/test_layout_floorplan.py checks this on the script's column order). A linear gradient along the array therefore cancels for both sides and for the replica against the array, which is what sets N. Gradients across the array are common to every column, because every column spans the same rows.
+The p and n columns alternate in pairs from each end inwards and the order is mirrored about the centre, so the p side, the n side and the replica all have their centroid on the centre column (tests/test_layout_floorplan.py checks this on the script's column order). A linear gradient along the array therefore cancels for both sides and for the replica against the array, which is what sets N. Gradients across the array are common to every column, because every column spans the same rows.
+
+The columns go in pairs because at every boundary between a p and an n column the two sides' middle strips (sp and sn) run 0.3 um apart over the cascode row. With single columns the extraction put 94 fF between sp and sn, and pairs halve the boundaries. This moved the model's IMD3 at tt from -32.92 to -33.37 dBc and at ss_hot from -31.51 to -31.93 dBc (doc/rf_design.md, section Lower IM3 product).
 
 The replica is one block of 15 columns at the centre, with array columns on both sides of it. Its columns are drawn exactly like the array's, and only their bus landings differ. Every cascode island has the same diffusion length, and the CS row is one diffusion, so every finger but the outermost sees the same neighbours. The outermost fingers are dummies (one CS pair and one cascode island at each end, every terminal on vss), which LVS drops as shorted devices.
 

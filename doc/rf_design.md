@@ -210,6 +210,29 @@ The larger capacitor costs no gain or P1dB. `python3 tools/rf_design.py sweep --
 
 On commit fb158d1, with the 20 pF and the two-tone at 6 dB of total back-off, the model bench at tt (`signoff sim signoff/spurcal.toml model --corner tt --samples 0`, power stage extracted) gives -32.56 / -32.67 dBc on the transistors, 0.10 dB apart, against -31.73 / -32.58 dBc on commit 19ec10e. Its gain is 20.23 dB and its P1dB 12.39 dBm, against 20.22 dB and 12.25 dBm. The other corners have not been run.
 
+### With the gate varactors and the drawn stage
+
+On commit 83150ec the model bench at tt (`signoff sim signoff/spurcal.toml model --corner tt --samples 0`, power stage extracted) gives a transistor two-tone of -32.65 dBc on the lower product and -33.62 dBc on the upper one, so the lower is again the worse, by 0.97 dB. The same bench with every block a schematic (`--schematic`) gives -36.35 and -35.42 dBc, so there the upper product is the worse, by 0.93 dB. The design runs below are that bench at tt on copies of commit 83150ec with one change each. The ideal capacitors are in design runs only.
+
+| copy | power stage | lower / upper (dBc) | model IMD3 (dBc) |
+|---|---|---|---|
+| as committed | extracted | -32.65 / -33.62 | -32.92 |
+| 1 nF on vpc (gate_comp) | extracted | -32.67 / -33.65 | -32.95 |
+| 1 nF on the centre tap (vgct) | extracted | -32.83 / -33.68 | -33.07 |
+| 1 nF on both bias lines (ibps, ibdrv) | extracted | -32.65 / -33.60 | -32.94 |
+| interstage secondary 0.93 nH a half | extracted | -32.75 / -33.37 | -32.84 |
+| interstage secondary 0.98 nH a half | extracted | -32.62 / -33.90 | -33.04 |
+| balun tuning MIMs 20 um | extracted | -32.67 / -33.60 | -32.91 |
+| balun tuning MIMs 21 um | extracted | -32.63 / -33.62 | -32.91 |
+| columns in pairs (p p n n) | extracted | -33.12 / -34.07 | -33.37 |
+| as committed | schematic | -36.35 / -35.42 | -35.57 |
+| 94 fF between sp and sn | schematic | -34.89 / -34.09 | -34.23 |
+| 9 fF more from each gate to its sp or sn | schematic | -35.76 / -35.11 | -35.09 |
+| 42 fF from each sp or sn to its drain | schematic | -36.78 / -36.14 | -36.15 |
+| the drawn cell's larger capacitances (14, listed below) | schematic | -33.64 / -34.24 | -33.68 |
+
+This time no bias node carries the excess: holding vpc, the centre tap or the bias lines flat with 1 nF moves each product by under 0.2 dB. Neither does the centring of either tank, which moves only the upper product. The excess comes with the drawn cell. Adding its larger extracted capacitances to the schematic stage reproduces it (0.60 of the 0.97 dB) and most of the loss of the lower product. Those are 42 fF from each CS drain node to its cascode drain, 94 fF from sp to sn, 9.6 and 7.4 fF from the gates to sp and sn, 55 and 75 fF from the gates to vss, 69 and 59 fF from sp and sn to vss, 51 and 49 fF from the drains to vcas, 44 fF from vcas to vss and 7 and 16 fF from the drains to vss (from the extracted netlist of the run as committed). The largest single cost is the 94 fF between sp and sn, 1.3 dB of the worse product alone. It comes from the boundaries between p and n columns, where the two sides' middle strips run 0.3 um apart over the cascode row, so the columns now go in pairs (layout/power_stage.py), which halves those boundaries. That gains 0.45 dB on both products at tt and 0.42 dB of model IMD3 at ss_hot (-31.93 against -31.51 dBc), and P1dB at ff_cold moves from 12.31 to 12.39 dBm. The excess itself is unchanged at 0.95 dB. What is left of it lies in the other capacitances of the drawn cell, which the redrawn stage with p and n as mirror images will have to take on.
+
 ## Power sweep
 
 The power bench (`python3 benches/rf_bench.py power`) sweeps the 19 input levels from -30 to -3 dBm in one transient, as a staircase of source amplitude on the 2.5 GHz carrier. A lead-in level one step below the first is held for 12 ns, and every level after it for 6 ns. Each level is read over its last 5 carrier periods (2 ns): the output tone, the mean of each supply current (vvdd, vvdrv, vvps, vvaux), the highest of the four cascode drains, and the phase of the power-stage gates against the source. P1dB, PAE, drain peak and gate phase are then taken from these 19 points as before.
