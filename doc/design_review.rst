@@ -145,8 +145,8 @@ The architecture was reviewed before design work, and again after the first RF p
    * - R26
      - critical
      - On a load line of about 215 ohm drain to drain, P1dB and the 5.5 V drain peak shared a vcas window of 10 to 30 mV, and the replica-made vcas of 1.72 V at ff_cold put P1dB at 7.65 dBm there.
-     - The output balun's primary at 0.68 of its inductance (158 ohm drain to drain at tt), CS and cascode arrays 440 um a side, the array at 7.5 uA/um (replica 200 um), and vcas from a generator shaped to the corners (doc/vcas_gen.md).
-     - The load and vcas sweep in doc/rf_design.md, section Load line and room (tools/load_sweep.py, schematic power stage, fixed vcas in design runs only), and the vcas margin runs in doc/vcas_gen.md (ss_hot and ff_cold only, at 7.5 uA/um). In the CI run of commit 4739392, with the gate varactors and a level stack that moves less with process (doc/vcas_gen.md, section Results), P1dB is 12.31 dBm at ff_cold and 12.81 to 14.94 dBm elsewhere, PAE at least 16.33 %, drain peak at most 5.41 V (tt). Every locked row is met, but by 0.31 dB at ff_cold and 0.09 V at tt (29 and 44 mV of vcas in the margin runs of doc/vcas_gen.md), not the 50 mV either way asked for; the reason is in doc/failures/vcas_corner_symmetry.md. Open for room.
+     - The output balun's primary at 0.68 of its inductance (158 ohm drain to drain at tt), CS and cascode arrays 440 um a side, the array at 10 uA/um (replica 150 um, doc/rf_design.md, section Density against IMD3), vcas from a generator shaped to the corners (doc/vcas_gen.md), and pfet varactors on the power-stage gates (R22). The bias copies mirror at 1:25 (power stage) and 1:32 (driver), which takes vdd at tt from 1.89 to 0.87 mA with the codes held (doc/bias_dev.md). The driver keeps about 4.1 mA, because its current is set by the whole-circuit gain at ss_hot, and its code offset moves IMD3 by at most 0.15 dB (doc/rf_design.md).
+     - The load and vcas sweep in doc/rf_design.md, section Load line and room (tools/load_sweep.py, schematic power stage, fixed vcas in design runs only), and the vcas margin runs in doc/vcas_gen.md (ss_hot and ff_cold only, at 7.5 uA/um). In the CI run of commit 9de9d08, with the gate varactors, a level stack that moves less with process (doc/vcas_gen.md, section Results) and the smaller bias copies, P1dB is 12.29 dBm at ff_cold and 12.85 to 14.96 dBm elsewhere, PAE at least 16.66 %, drain peak at most 5.41 V (tt), and the whole circuit draws 14.25 mA at tt. Every locked row is met, but by 0.29 dB at ff_cold and 0.09 V at tt (25 and 42 mV of vcas in the margin runs of doc/vcas_gen.md on commit 9de9d08), not the 50 mV either way asked for; the reason is in doc/failures/vcas_corner_symmetry.md. Open for room.
    * - R27
      - high
      - tools/rf_design.py ran ngspice in its default mode, so its finding of a driver droop at ff_cold did not hold in sign-off's mode.
@@ -156,7 +156,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - high
      - IMD3 at ss_hot held by 0.24 dB, and the lower product was 0.7 to 1.35 dB worse than the upper at every corner.
      - The lower-product excess came from a 50 MHz ripple on the power-stage gate bias at the interstage centre tap; its MIM went from 30 to 100 um square (about 20 pF).
-     - Transistor two-tone at tt on copies of the circuit (doc/rf_design.md, section Lower IM3 product, doc/failures/centre_tap_beat.md): the excess fell from 1.14 to 0.12 dB. With the gate varactors (R22) the CI run of commit 4739392 gives the model's imd3 at -31.51 dBc at ss_hot, its worst corner, so the 1.5 dB asked for is just reached there. The transistor two-tone at tt now has its lower product 0.97 dB above the upper one, which was not run down.
+     - Transistor two-tone at tt on copies of the circuit (doc/rf_design.md, section Lower IM3 product, doc/failures/centre_tap_beat.md): the excess fell from 1.14 to 0.12 dB. With the gate varactors (R22) the CI run of commit 4739392 gives the model's imd3 at -31.51 dBc at ss_hot, its worst corner, so the 1.5 dB asked for is just reached there. The transistor two-tone at tt then had its lower product 0.97 dB above the upper one. Design runs of the model bench at tt (doc/rf_design.md, section Lower IM3 product) show that no bias node and neither tank's centring carries it this time: it comes with the drawn stage's capacitances, and the largest of them, 94 fF between sp and sn at the boundaries of p and n columns, was halved by putting the columns in pairs (0.42 dB of model IMD3 at ss_hot). The excess itself stays near 0.95 dB and is left to the redrawn stage of R30 to R33.
    * - R29
      - medium
      - The two-tone level was set 10 dB below the input P1dB and landed at 5.57 to 6.51 dB of output back-off.
@@ -166,7 +166,17 @@ The architecture was reviewed before design work, and again after the first RF p
      - medium
      - iq_mismatch was 12.26 % of 15 % with no budget.
      - The replica went from 150 to 200 um for a lower density and back to 150 um when the density returned to 10 uA/um (doc/rf_design.md, section Density against IMD3).
-     - iq_mismatch in the CI run of commit 720193d: worst of 20 samples 7.61 %, under the 10 % aim. A per-pair budget and the slow-cold mismatch crossing run are not made, so this stays open.
+     - A per-pair budget (doc/iq_mismatch.md): the comparator's pfet copy has 37 % of the variance, the array against the replica 20 %, the 30:1 mirror 17 % and the iref copy 14 %, with sensitivity runs confirming the first two. No pair was resized, since every sample is under 10 %. The slow-cold mismatch run (main, ss_cold, 20 samples) found six samples that never calibrated, from the vrf_aux detector, which is mended (see the row vrf_aux detector under mismatch). On the circuits of commit 9de9d08 the worst samples are 6.64 % at ss_cold and 5.13 % at ss_hot, and the CI run gives the tt row.
+   * - vrf_aux detector under mismatch
+     - high
+     - The detector's 2/1 um sense pairs gave about 0.12 V of trip sigma against 0.11 to 0.15 V of margin below the 3.0 V supply at ss, so 6 of 20 mismatch samples at ss_cold and at ss_hot never released bias_ok and never calibrated.
+     - The sense diode, its copy and the pfet mirror at 4/2 um (doc/failures/vrf_detect_mismatch.md).
+     - main at ss_cold and ss_hot over 20 samples: all calibrate (doc/iq_mismatch.md). ``make vrf-detect``: rising trips 2.54 to 2.79 V at tt, ss_hot and ss_cold, 2.32 V at ff_cold. The late-RF rows at ss_hot and ff_cold in CI.
+   * - driver DAC compliance at ss
+     - high
+     - The driver's DAC node sat at 1.50 to 1.57 V of the 1.62 V supply at ss, so its bias loop lost its gain and the driver drew 2.96 mA at ss_cold against the 3.99 mA of its code. ``make bias-dev`` failed at ss_cold on commit 83150ec.
+     - The driver's follower on an 80 um load with shift 34, which puts the node at 1.41 V at ss_cold (doc/failures/driver_dac_compliance.md).
+     - ``make bias-dev`` at all four corners: 33.7 to 38.7 dB of loop gain in the driver's loop (doc/bias_dev.md); main in CI.
    * - R35
      - high
      - The gm3 sweep held vcas at 2.2 V at every corner, and the power stage sat near its crossing at ff_cold.
@@ -181,7 +191,7 @@ The architecture was reviewed before design work, and again after the first RF p
      - medium
      - Records described an older circuit as the present one.
      - Records rerun on the new circuit name their commit, and those not rerun say so at their top.
-     - On the circuits of commit 4739392: ``make twotone`` (doc/twotone.md), ``make crossings`` (doc/crossings.md, where two checks fail as they did before this landing), ``make gm3`` (doc/gm3_bias.md) and ``make datasheet-plots``; the README and datasheet tables from its CI run. doc/twotone.md says it is schematic only. Not every record was rerun (README).
+     - On the circuits of commit 9de9d08: ``make twotone`` (doc/twotone.md), ``make crossings`` (doc/crossings.md, where the vcas settling check still fails at three crossings), ``make gm3`` (doc/gm3_bias.md) and ``make datasheet-plots``; the README and datasheet tables from its CI run. doc/twotone.md says it is schematic only. The vcas margin runs of doc/vcas_gen.md and the sign-off benches at ff_hot_low in doc/crossings.md are from commit 4739392 and say so.
    * - R39
      - medium
      - The routes outside the drawn power stage carried no estimated load.

@@ -4,22 +4,22 @@ spurcal is a self-calibrating 2.5 GHz differential PA driver for SKY130. A drive
 
 ## Results
 
-Every figure comes from the CI run of commit 4739392 on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads, including the routes outside the drawn stage. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors, with the tones set for a total output 6 dB below P1dB; the model bench's own transistor two-tone at tt (agreement row) is the evidence behind it. doc/twotone.md has the transistor two-tone at every corner (`make twotone` on the circuits of commit 4739392, every block a schematic, so about 3 dB better than the extracted stage at tt). doc/datasheet.md has the same table with the pins, the timing and the curves. The worst corner is the one nearest its limit.
+Every figure comes from the CI run of commit 9de9d08 on a clean clone (`signoff run` on each configuration in signoff/). Unless a row says otherwise, the power stage is the extracted layout (capacitance) and the other blocks are transistor schematics with junction areas and estimated wire loads, including the routes outside the drawn stage. IMD3 comes from the model, built at each corner from single-tone sweeps of those transistors, with the tones set for a total output 6 dB below P1dB; the model bench's own transistor two-tone at tt (agreement row) is the evidence behind it. doc/twotone.md has the transistor two-tone at every corner (`make twotone` on the circuits of commit 9de9d08, every block a schematic, so about 2.3 dB better than the extracted stage at tt). doc/datasheet.md has the same table with the pins, the timing and the curves. The worst corner is the one nearest its limit.
 
 | row | limit | typical (tt) | worst corner | from | status |
 |---|---|---|---|---|---|
-| small-signal gain at 2.5 GHz | >= 14 dB | 21.25 dB | 19.55 dB (ss_hot) | transistors | met |
-| gain of the whole circuit after on-chip calibration | >= 14 dB | 19.50 dB | 15.20 dB (ss_hot) | transistors and logic | met |
-| output P1dB | >= 12 dBm | 14.94 dBm | 12.31 dBm (ff_cold) | transistors | met |
-| PAE at P1dB | >= 15 % | 24.09 % | 16.33 % (ff_cold) | transistors | met |
-| two-tone IMD3 at 6 dB back-off | <= -30 dBc | -32.92 dBc | -31.51 dBc (ss_hot) | model | met |
-| model against transistor two-tone, tt | <= 3 dB | 0.27 dB | | model and transistors | met |
-| IMD3 advantage over one stage at its gm3 zero crossing (stretch) | >= 4 dB | -1.54 dB | -2.37 dB (ss_hot) | model | not met, gates nothing |
-| power-stage Iq against N x M x iref | <= 10 % | 2.17 % | 4.16 % (ff_cold) | transistors | met |
-| the same over 20 mismatch samples, tt | <= 15 % | | 7.96 % | transistors | met |
+| small-signal gain at 2.5 GHz | >= 14 dB | 21.41 dB | 19.91 dB (ss_hot) | transistors | met |
+| gain of the whole circuit after on-chip calibration | >= 14 dB | 19.63 dB | 15.50 dB (ss_hot) | transistors and logic | met |
+| output P1dB | >= 12 dBm | 14.96 dBm | 12.29 dBm (ff_cold) | transistors | met |
+| PAE at P1dB | >= 15 % | 24.74 % | 16.66 % (ff_cold) | transistors | met |
+| two-tone IMD3 at 6 dB back-off | <= -30 dBc | -33.38 dBc | -31.88 dBc (ss_hot) | model | met |
+| model against transistor two-tone, tt | <= 3 dB | 0.25 dB | | model and transistors | met |
+| IMD3 advantage over one stage at its gm3 zero crossing (stretch) | >= 4 dB | -1.60 dB | -2.44 dB (ss_hot) | model | not met, gates nothing |
+| power-stage Iq against N x M x iref | <= 10 % | 2.23 % | 4.68 % (ff_cold) | transistors | met |
+| the same over 20 mismatch samples, tt | <= 15 % | | 6.61 % | transistors | met |
 | calibration time | <= 200 cycles | 97.02 | 100.02 (ss_hot) | transistors and logic | met |
-| total quiescent current, tt | <= 30 mA | 15.24 mA | | transistors, logic core in kit cells | met |
-| least Rollett K, 0.1 to 10 GHz | > 1 | 160 | 136 (ss_cold) | transistors | met |
+| total quiescent current, tt | <= 30 mA | 14.25 mA | | transistors, logic core in kit cells | met |
+| least Rollett K, 0.1 to 10 GHz | > 1 | 153 | 108 (ss_cold) | transistors | met |
 | largest delta, 0.1 to 10 GHz | < 1 | 0.932 | 0.941 (ss_cold) | transistors | met |
 | cascode drain peak at P1dB, vrf 3.6 V | <= 5.5 V | 5.41 V | 5.41 V (tt) | transistors | met |
 | reference start-up after 1 and 100 us ramps | <= 5 us | 0 us | 0 us | schematic | met |
@@ -34,32 +34,32 @@ Rows of the project's own configuration:
 
 | row | limit | typical (tt) | worst corner | from | status |
 |---|---|---|---|---|---|
-| in-band tilt, gain at 2.55 minus 2.45 GHz | -1 to 1 dB | -0.32 dB | +0.58 dB (ss_cold) | transistors | met |
-| phase at the power-stage gates up to P1dB - 3 dB | <= 1 deg | 1.72 deg | 3.49 deg (ss_cold) | transistors | not met |
+| in-band tilt, gain at 2.55 minus 2.45 GHz | -1 to 1 dB | -0.33 dB | +0.59 dB (ss_cold) | transistors | met |
+| phase at the power-stage gates up to P1dB - 3 dB | <= 1 deg | 1.72 deg | 3.36 deg (ss_cold) | transistors | not met |
 | vcas settling after the supply ramp | <= 1 us | 0.21 us | 0.40 us (ss_cold) | schematic | met |
-| Iq at -40 and 85 C with the codes of 27 C | <= 10 % | 3.24 % | 8.35 % (ff_cold) | transistors | met |
-| RF supply ramping over 100 us: cycles, Iq error, cal_err | 200, 10 %, 0 | | 97.3, 5.34 % (ff_cold), 0 | transistors and logic | met (ss_hot, ff_cold) |
-| reference 2 us late: cycles, Iq error, cal_err | 200, 10 %, 0 | 97.1, 2.03 %, 0 | 97.5 (ss_hot), 4.17 % (ff_cold), 0 | transistors and logic | met |
+| Iq at -40 and 85 C with the codes of 27 C | <= 10 % | 3.32 % | 6.03 % (ff_cold) | transistors | met |
+| RF supply ramping over 100 us: cycles, Iq error, cal_err | 200, 10 %, 0 | | 97.7, 3.51 % (ff_cold), 0 | transistors and logic | met (ss_hot, ff_cold) |
+| reference 2 us late: cycles, Iq error, cal_err | 200, 10 %, 0 | 97.2, 2.11 %, 0 | 97.6 (ss_hot), 4.70 % (ff_cold), 0 | transistors and logic | met |
 
-Codes found at the four corners: power stage 35 (tt), 37 (ss_hot), 38 (ss_cold) and 32 (ff_cold), driver 8 more, and tank trim codes 1, 0, 0 and 2. The whole-circuit gain (main) runs with the trim at its reset value of 2, so it is lower than the trimmed small-signal gain at the cap-high corners, and at ss_hot it keeps 1.20 dB above its row. vcas from the model bench is 1.991 V (tt), 2.035 V (ss_hot), 2.039 V (ss_cold) and 1.925 V (ff_cold).
+Codes found at the four corners: power stage 35 (tt), 37 (ss_hot), 38 (ss_cold) and 32 (ff_cold), driver 8 more, and tank trim codes 1, 0, 0 and 2. The whole-circuit gain (main) runs with the trim at its reset value of 2, so it is lower than the trimmed small-signal gain at the cap-high corners, and at ss_hot it keeps 1.50 dB above its row (1.03 dB for the least of 20 mismatch samples, doc/iq_mismatch.md). vcas from the model bench is 1.991 V (tt), 2.035 V (ss_hot), 2.039 V (ss_cold) and 1.925 V (ff_cold).
 
-Room at the worst corner of each binding row: IMD3 1.51 dB (ss_hot), P1dB 0.31 dB (ff_cold), PAE 1.33 points (ff_cold), the whole-circuit gain 1.20 dB (ss_hot), the drain peak 0.09 V (tt), small-signal gain 5.55 dB (ss_hot), Iq 5.84 points (ff_cold), Iq over mismatch 7.04 points, calibration time 99.98 cycles, total Iq 14.76 mA. P1dB at ff_cold and the drain peak at tt are short of what a design review accepts: no vcas generator built from tracking devices raises ff_cold without also raising ss_hot's opposite corner, and the calibration target that would move ff_cold's density instead is not built (doc/failures/vcas_corner_symmetry.md). The Iq drift with temperature at ff_cold also grew, from 5.56 % to 8.35 %, with the new vcas level stack.
+Room at the worst corner of each binding row: IMD3 1.88 dB (ss_hot), P1dB 0.29 dB (ff_cold), PAE 1.66 points (ff_cold), the whole-circuit gain 1.50 dB (ss_hot), the drain peak 0.09 V (tt), small-signal gain 5.91 dB (ss_hot), Iq 5.32 points (ff_cold), Iq over mismatch 8.39 points, calibration time 99.98 cycles, total Iq 15.75 mA. P1dB at ff_cold and the drain peak at tt, with about 25 and 42 mV of vcas room in the margin runs of doc/vcas_gen.md, are short of what a design review accepts: no vcas generator built from tracking devices raises ff_cold without also raising ss_hot's opposite corner, and the calibration target that would move ff_cold's density instead is not built (doc/failures/vcas_corner_symmetry.md). The bias copies now mirror at 1:25 and 1:32, which takes the bias supply vdd at tt from 1.89 to 0.87 mA with the codes held and returns the driver's DAC to its compliance at ss (doc/bias_dev.md).
 
 ## Not met, and why
 
 The list that CI prints (signoff/pending) holds one row:
 
-- The phase at the power-stage gates, a row of our own: 1.72 to 3.49 degrees up to 3 dB below P1dB, against 1 degree. The pfet varactors of circuits/gate_comp.spice took it from 3.97 to 1.72 degrees at tt and gave the model's IMD3 1.3 to 2.5 dB at every corner. What remains is the driver drain's own share, and at ss_cold the varactors sit further below their threshold (doc/rf_design.md, section Gate capacitance compensation).
+- The phase at the power-stage gates, a row of our own: 1.68 to 3.36 degrees up to 3 dB below P1dB, against 1 degree. The pfet varactors of circuits/gate_comp.spice took it from 3.97 to 1.72 degrees at tt and gave the model's IMD3 1.3 to 2.5 dB at every corner. What remains is the driver drain's own share, and at ss_cold the varactors sit further below their threshold (doc/rf_design.md, section Gate capacitance compensation).
 
 The stretch row (IMD3 advantage) gates nothing and is missed at every corner. The power stage's own AM-PM, 3.7 degrees from its gates to its drains by the envelope peak at tt, is not a gate-capacitance effect and the varactors do not touch it; the single stage at its zero crossing keeps the same share (doc/failures/imd3_advantage_am_pm.md).
 
-At ff_cold the power stage still sits above its gm3 zero crossing (8.71 uA/um at its vcas of 1.925 V, from the model bench of the CI run, against the calibrated 10 uA/um), so there the cancellation that the specification describes does not hold and the stage compresses from small signal on; its IMD3 is met because the two-tone is set 6 dB below that early P1dB. In the transistor two-tone at tt the lower product is 0.97 dB above the upper one (-32.65 against -33.62 dBc), up from about 0.1 dB before the varactors; their bias node is the likely path, as the centre tap was (doc/rf_design.md, section Lower IM3 product), and this was not run down.
+At ff_cold the power stage still sits above its gm3 zero crossing (8.71 uA/um at its vcas of 1.925 V, from the model bench of the CI run, against the calibrated 10 uA/um), so there the cancellation that the specification describes does not hold and the stage compresses from small signal on; its IMD3 is met because the two-tone is set 6 dB below that early P1dB. In the transistor two-tone at tt the lower product is 0.91 dB above the upper one (-33.13 against -34.05 dBc). No bias node and neither tank's centring carries it: it comes with the drawn stage's capacitances, and the largest of them, between the two sides' CS drain nodes, was halved by putting the array's columns in pairs (doc/rf_design.md, section Lower IM3 product). The rest is left to the redrawn power stage.
 
-The crossing runs of the specification's ranges (doc/crossings.md, design decks on the circuits of commit 4739392) find three cases outside their checks, listed and not mended: the design deck's vcas settling after a late reference takes 1.0 to 1.3 us against 1 us at three crossings, the driver's bias loop has no gain at ss_cap_low (its DAC node sits 0.08 V below vdd), and the trimmed tilt at ff_hot_low is +1.19 dB. The first two fail the same way on the circuit before this landing.
+The crossing runs of the specification's ranges (doc/crossings.md, design decks on the circuits of commit 9de9d08) find two cases outside their checks, listed and not mended: the design deck's vcas settling after a late reference takes 1.0 to 1.3 us against 1 us at three crossings, and the trimmed tilt at ff_hot_low was +1.19 dB (sign-off's sparam on commit 4739392, not run again). The driver's bias loop, which had no gain at ss_cap_low, now has 38.8 dB there.
 
 ## Design records
 
-Design runs outside sign-off are recorded in doc/: the RF tuning, the damping and the IM3 budget (doc/rf_design.md), the transistor two-tone at each corner (doc/twotone.md, `make twotone`), the cascode-gate generator (doc/vcas_gen.md, `make vcas-ok`, `make vcas-switch`), the bias devices, their supply currents and the bias_ok hold (doc/bias_dev.md, doc/bias_ok.md, `make bias-dev`, `make bias-current`, `make vrf-detect`), the layout (doc/power_stage_layout.md, `make layout`), the model and its curves (doc/model.md, `make imd3-curve`, `make model-settle`), the logic, its flow and its supply current (doc/logic.md, doc/flow.md, `make logic-bench`, `make flow`, `make logic-current`), the datasheet curves (`make datasheet-plots`), the crossing runs (doc/crossings.md, `make crossings`), the gm3 sweep (doc/gm3_bias.md, `make gm3`) and the comparator checks (doc/comparator_check.md, `make comparator-check`, `make comparator-powerup`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
+Design runs outside sign-off are recorded in doc/: the RF tuning, the damping and the IM3 budget (doc/rf_design.md), the transistor two-tone at each corner (doc/twotone.md, `make twotone`), the cascode-gate generator (doc/vcas_gen.md, `make vcas-ok`, `make vcas-switch`), the bias devices, their supply currents and the bias_ok hold (doc/bias_dev.md, doc/bias_ok.md, `make bias-dev`, `make bias-current`, `make vrf-detect`), the mismatch budget of the calibrated Iq with the mismatch runs at ss (doc/iq_mismatch.md), the layout (doc/power_stage_layout.md, `make layout`), the model and its curves (doc/model.md, `make imd3-curve`, `make model-settle`), the logic, its flow and its supply current (doc/logic.md, doc/flow.md, `make logic-bench`, `make flow`, `make logic-current`), the datasheet curves (`make datasheet-plots`), the crossing runs (doc/crossings.md, `make crossings`), the gm3 sweep (doc/gm3_bias.md, `make gm3`) and the comparator checks (doc/comparator_check.md, `make comparator-check`, `make comparator-powerup`). doc/design_review.rst holds the review findings with the run that covers each, and doc/failures/ the design failures with their causes and fixes.
 
 ## Block diagram
 
@@ -92,7 +92,7 @@ make        # the main job: calibration and a small tone at the typical corner
 make test   # the tests
 ```
 
-Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, KLayout's Python module (PYTHON_EXE), Magic and netgen, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and OpenSTA, the SKY130 PDK under PDK_ROOT, python3 with numpy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. `make` builds the logic for d_cosim, the layout of the power stage and the routed logic (`make flow`), then runs the main bench at tt, which takes about 8 minutes of CPU because it also simulates the routed logic in kit cells for its supply current. CI (.ci/run) installs the packages, builds from source, runs `signoff run` on each configuration in signoff/ and then `make test`; on commit 4739392 it took 1634 s of wall time on the 8-core machine, of which the spec check of spurcal took 1043 s and its fault runs 452 s. `make datasheet-plots`, `make gm3` and `make imd3-curve` also need matplotlib.
+Both need the tools of the machine image: ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog, KLayout's Python module (PYTHON_EXE), Magic and netgen, OpenROAD-flow-scripts under FLOW_HOME with OpenROAD, Yosys and OpenSTA, the SKY130 PDK under PDK_ROOT, python3 with numpy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. `make` builds the logic for d_cosim, the layout of the power stage and the routed logic (`make flow`), then runs the main bench at tt, which takes about 8 minutes of CPU because it also simulates the routed logic in kit cells for its supply current. CI (.ci/run) installs the packages, builds from source, runs `signoff run` on each configuration in signoff/ and then `make test`; on commit 9de9d08 it took 1240 s of wall time on the 8-core machine, of which the spec check of spurcal took 746 s and its fault runs 379 s. `make datasheet-plots`, `make gm3` and `make imd3-curve` also need matplotlib.
 
 ## Calibration
 

@@ -95,7 +95,7 @@ The whole circuit, from `signoff sim signoff/spurcal.toml main --corner C --samp
 | ss_cold | 38 | 38 | 97.02 | 0.934 | 1.361 | | | 18.525 | 19.813 |
 | ff_cold | 32 | 32 | 97.02 | 4.163 | 4.677 | | | 23.820 | 23.859 |
 
-The gain at ss_cold rises by 1.29 dB and at ss_hot by 0.18 dB because the driver's DAC is back inside its compliance. iq_temp, `signoff sim signoff/spurcal.toml iq_temp --corner C --samples 0`, gives a drift of 3.32 % (tt), 3.24 % (ss_hot and ss_cold) and 6.03 % (ff_cold), against 8.35 % at ff_cold on 83150ec. The ff_cold trim search found code 31 there, against 32 on 83150ec. The RF benches (sparam, power, model) were not run with these sizes.
+The gain at ss_cold rises by 1.29 dB and at ss_hot by 0.18 dB because the driver's DAC is back inside its compliance. iq_temp, `signoff sim signoff/spurcal.toml iq_temp --corner C --samples 0`, gives a drift of 3.32 % (tt), 3.24 % (ss_hot and ss_cold) and 6.03 % (ff_cold), against 8.35 % at ff_cold on 83150ec. The ff_cold trim search found code 31 there, against 32 on 83150ec. The RF benches (sparam, power, model) ran with these sizes in the CI run of commit 9de9d08, whose figures are in the README.
 
 ## Limits and open points
 

@@ -1,6 +1,28 @@
 # Crossing runs
 
+## Run on the circuits of commit 9de9d08
+
+`make crossings` was run again on the circuits of commit 9de9d08 (smaller bias copies with the driver's follower on an 80 um load, enlarged vrf_aux detector pairs), design decks only, schematic. The sign-off benches at the crossings (startup, ps_bias, main, sparam) were not run again. The driver's bias loop now has gain at every crossing, and the vcas settling check still fails at three of them.
+
+| block | bench | ss_cold_high | ff_hot_low | ff_cap_high | ss_cap_low |
+|---|---|---|---|---|---|
+| comparator | comparator_check, half-LSB decisions | correct | correct | correct | correct |
+| comparator | comparator_powerup | low at idle | same | same | same |
+| vcas_gen | vcas_ok, settling after a late reference (1 us max) | 1.25 us, fails | 1.02 us, fails | 1.28 us, fails | 0.997 us |
+| vcas_gen, power_stage | vcas_switch, vcas with cal_done high and low | 2.046 V, no shift | 1.914 V | 1.949 V | 2.011 V |
+| bias_dev | bias_dev_loop, DC gain and phase margin, power stage / driver | 45.1 / 43.1 dB, 97.5 / 91.8 deg | 28.0 / 26.4 dB, 100.2 / 85.7 deg | 37.4 / 33.3 dB, 96.6 / 95.7 deg | 39.0 / 38.8 dB, 100.2 / 82.1 deg |
+| bias_dev | bias_dev_startup, replica and driver settling, code step, end check short | 0.23 and 1.65 us, 77 ns, -0.2 % | 0.24 and 0.98 us, 95 ns, 0.0 % | 0.21 and 1.69 us, 79 ns, +0.5 % | 0.21 and 1.01 us, 95 ns, -3.2 % |
+| bias_ref | vrf_detect, rising trip point | 2.58 V | 2.47 V | 2.83 V | 2.28 V |
+| driver, passives, power_stage | rf_design ac at the trim code 2, output gain at 2.5 GHz and tilt | 19.16 dB, -1.41 dB | 11.48 dB, +0.51 dB | 18.19 dB, -1.22 dB | 12.99 dB, +0.67 dB |
+
+- The driver's bias loop at ss_cap_low had no gain on commit 4739392 (its DAC node at 1.54 V of 1.62 V). Its node now sits at 1.26 V with 38.8 dB of loop gain (doc/failures/driver_dac_compliance.md).
+- vcas settling after a late reference is unchanged at 1.0 to 1.3 us against the deck's 1 us, since nothing on the vcas path changed. At the locked corners the sign-off startup bench gives 0.16 to 0.40 us. Not mended.
+- The code step of the bias devices settles in 77 to 95 ns against the deck's 100 ns, closer than before (doc/bias_dev.md). The SAR's step is 200 ns.
+- The trimmed tilt of +1.19 dB at ff_hot_low below was not run again.
+
 ## Run on the circuits of commit 4739392
+
+This run is older than the circuit.
 
 `make crossings` was run again on the circuits of commit 4739392 (gate varactors, the new vcas level stack), design decks only, schematic. The sign-off benches at the crossings (startup, ps_bias, main) were not run again. Two checks fail, and both failed the same way on a copy of commit 5aafecd, the circuit before this landing, run alongside:
 

@@ -4,7 +4,7 @@ The power stage biases its nfet_01v8 common-source devices (L = 0.15 um) in deep
 
 ## How the figures were made
 
-Every figure here comes from schematic runs made by `make gm3` on the circuits of commit 4739392 (sign-off's ngspice settings), which runs `python3 tools/gm3_sweep.py --build build/gm3 --plot doc/gm3_sweep.png` at tt, ss_hot, ss_cold and ff_cold. At each corner it runs two decks:
+Every figure here comes from schematic runs made by `make gm3` on the circuits of commit 9de9d08 (sign-off's ngspice settings), which runs `python3 tools/gm3_sweep.py --build build/gm3 --plot doc/gm3_sweep.png` at tt, ss_hot, ss_cold and ff_cold. At each corner it runs two decks:
 
 - benches/gm3_sweep.sp is a DC sweep of the gate of one power-stage CS side (w = 440 um, nf = 88) under its nfet_g5v0d10v5 cascode, with the cascode gate at the circuit's own vcas at that corner (read from the bias deck's operating point at code 32) and the drain at vrf. Vgs runs from 0.2 V to 1.2 V in 0.5 mV steps.
 - benches/gm3_bias.sp is an operating point of spurcal_core with the codes held as logic levels, the half cell on and cal_done high, at power-stage codes 24, 32 and 55. It prints the drain current of every CS device.
@@ -17,14 +17,14 @@ gm3 is the third Taylor coefficient of Id(Vgs), that is (1/6) d3Id/dVgs3, taken 
 
 | corner | vcas (V) | gm3 zero crossing | power stage at 24 / 32 / 55 | driver at 24 / 32 / 55 |
 |---|---|---|---|---|
-| tt | 1.991 | 13.01 | 7.07 / 9.36 / 15.88 | 18.90 / 23.55 / 36.78 |
-| ss_hot | 2.035 | 13.54 | 6.83 / 9.04 / 15.36 | 18.08 / 22.17 / 29.59 |
-| ss_cold | 2.039 | 10.86 | 6.72 / 8.89 / 14.78 | 15.80 / 17.60 / 20.10 |
-| ff_cold | 1.925 | 8.70 | 7.53 / 9.96 / 16.90 | 20.10 / 25.04 / 39.02 |
+| tt | 1.991 | 13.01 | 7.08 / 9.36 / 15.89 | 18.96 / 23.61 / 36.88 |
+| ss_hot | 2.035 | 13.54 | 6.81 / 9.01 / 15.33 | 18.26 / 22.75 / 35.62 |
+| ss_cold | 2.039 | 10.86 | 6.71 / 8.89 / 15.03 | 17.50 / 21.78 / 33.79 |
+| ff_cold | 1.925 | 8.70 | 7.56 / 10.01 / 16.99 | 20.15 / 25.16 / 39.38 |
 
 Densities are in uA/um. The columns are power-stage codes, and the driver runs at code + 8 (32, 40 and 63).
 
-The calibration puts the array at 10 uA/um (30 x iref in the 150 um replica). That is below the crossing at tt, ss_hot and ss_cold, by 23, 26 and 8 %, but above it at ff_cold, where the crossing is 8.7 uA/um at the generator's vcas of 1.925 V. The power stage there compresses from small signal on; P1dB at ff_cold is met by 0.31 dB in the CI run of commit 4739392 because vcas was raised there (doc/vcas_gen.md), not because the stage is on its side (doc/failures/vcas_corner_symmetry.md). The driver is above the crossing at every corner and code, by at least 1.4 times.
+The calibration puts the array at 10 uA/um (30 x iref in the 150 um replica). That is below the crossing at tt, ss_hot and ss_cold, by 23, 26 and 8 %, but above it at ff_cold, where the crossing is 8.7 uA/um at the generator's vcas of 1.925 V. The power stage there compresses from small signal on; P1dB at ff_cold is met by 0.29 dB in the CI run of commit 9de9d08 because vcas was raised there (doc/vcas_gen.md), not because the stage is on its side (doc/failures/vcas_corner_symmetry.md). The driver is above the crossing at every corner and code, by at least 1.35 times. On commit 4739392 the driver's densities at ss were lower (20.10 uA/um at ss_cold and code 55), because its DAC ran out of compliance there (doc/failures/driver_dac_compliance.md).
 
 ## Caveats
 

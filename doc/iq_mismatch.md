@@ -115,7 +115,7 @@ The detector's margin is smallest at ss_hot, which has the same 3.0 V supply. `s
 
 ## The same runs on the smaller bias copies
 
-The bias devices were then cut to 35 um (power stage) and 5 um (driver) to bring vdd under 1 mA (doc/bias_dev.md), and the array's columns were put in pairs (doc/power_stage_layout.md). The copies sit outside the Iq chain, but the power stage's copy now moves the code further under mismatch. The 20-sample runs on that circuit with the detector resize, `signoff sim signoff/spurcal.toml main --corner C --samples 20` on the work tree that became commit NEXT, give:
+The bias devices were then cut to 35 um (power stage) and 5 um (driver) to bring vdd under 1 mA (doc/bias_dev.md), and the array's columns were put in pairs (doc/power_stage_layout.md). The copies sit outside the Iq chain, but the power stage's copy now moves the code further under mismatch. The 20-sample runs on that circuit with the detector resize, `signoff sim signoff/spurcal.toml main --corner C --samples 20` on the circuits of commit 9de9d08, give:
 
 | corner | samples calibrated | worst iq_error_pct | codes | cal_cycles | whole-circuit gain (dB) |
 |---|---|---|---|---|---|
