@@ -122,5 +122,5 @@ The bias devices were then cut to 35 um (power stage) and 5 um (driver) to bring
 | ss_cold | 20 of 20 | 6.64 % (sample 1) | 35 to 43 | 97.02 | 19.31 to 20.66 |
 | ss_hot | 20 of 20 | 5.13 % (sample 10) | 35 to 41 | 99.01 to 100.02 | 15.03 to 16.23 |
 
-The codes stay inside 24 to 55, and the least whole-circuit gain at ss_hot over the samples is 15.03 dB, 1.03 dB above its row, with the driver's copy at one 5 um finger.
+The codes stay inside 24 to 55, and the least whole-circuit gain at ss_hot over the samples is 15.03 dB, 1.03 dB above its row, with the driver's copy at one 5 um finger. The CI run of the same commit gives 6.61 % as the worst of the 20 samples at tt.
 

@@ -231,7 +231,7 @@ On commit 83150ec the model bench at tt (`signoff sim signoff/spurcal.toml model
 | 42 fF from each sp or sn to its drain | schematic | -36.78 / -36.14 | -36.15 |
 | the drawn cell's larger capacitances (14, listed below) | schematic | -33.64 / -34.24 | -33.68 |
 
-This time no bias node carries the excess: holding vpc, the centre tap or the bias lines flat with 1 nF moves each product by under 0.2 dB. Neither does the centring of either tank, which moves only the upper product. The excess comes with the drawn cell. Adding its larger extracted capacitances to the schematic stage reproduces it (0.60 of the 0.97 dB) and most of the loss of the lower product. Those are 42 fF from each CS drain node to its cascode drain, 94 fF from sp to sn, 9.6 and 7.4 fF from the gates to sp and sn, 55 and 75 fF from the gates to vss, 69 and 59 fF from sp and sn to vss, 51 and 49 fF from the drains to vcas, 44 fF from vcas to vss and 7 and 16 fF from the drains to vss (from the extracted netlist of the run as committed). The largest single cost is the 94 fF between sp and sn, 1.3 dB of the worse product alone. It comes from the boundaries between p and n columns, where the two sides' middle strips run 0.3 um apart over the cascode row, so the columns now go in pairs (layout/power_stage.py), which halves those boundaries. That gains 0.45 dB on both products at tt and 0.42 dB of model IMD3 at ss_hot (-31.93 against -31.51 dBc), and P1dB at ff_cold moves from 12.31 to 12.39 dBm. The excess itself is unchanged at 0.95 dB. What is left of it lies in the other capacitances of the drawn cell, which the redrawn stage with p and n as mirror images will have to take on.
+This time no bias node carries the excess: holding vpc, the centre tap or the bias lines flat with 1 nF moves each product by under 0.2 dB. Neither does the centring of either tank, which moves only the upper product. The excess comes with the drawn cell. Adding its larger extracted capacitances to the schematic stage reproduces it (0.60 of the 0.97 dB) and most of the loss of the lower product. Those are 42 fF from each CS drain node to its cascode drain, 94 fF from sp to sn, 9.6 and 7.4 fF from the gates to sp and sn, 55 and 75 fF from the gates to vss, 69 and 59 fF from sp and sn to vss, 51 and 49 fF from the drains to vcas, 44 fF from vcas to vss and 7 and 16 fF from the drains to vss (from the extracted netlist of the run as committed). The largest single cost is the 94 fF between sp and sn, 1.3 dB of the worse product alone. It comes from the boundaries between p and n columns, where the two sides' middle strips run 0.3 um apart over the cascode row, so the columns now go in pairs (layout/power_stage.py), which halves those boundaries. That gains 0.45 dB on both products at tt and 0.42 dB of model IMD3 at ss_hot (-31.93 against -31.51 dBc), and P1dB at ff_cold moves from 12.31 to 12.39 dBm. The excess itself is unchanged at 0.95 dB. What is left of it lies in the other capacitances of the drawn cell, which the redrawn stage with p and n as mirror images will have to take on. In the CI run of commit 9de9d08, which also carries the smaller bias copies of doc/bias_dev.md, the model's IMD3 is -33.38 dBc at tt and -31.88 dBc at ss_hot, the transistor two-tone at tt gives -33.13 / -34.05 dBc, and P1dB at ff_cold is 12.29 dBm.
 
 ## Power sweep
 
