@@ -2,7 +2,7 @@
 * Fingers are 5 um wide, as in the arrays, so both fall in the same model bin. Diffusion is shared
 * (ad/as = 0.15 um x W, pd/ps = W + 0.3 um x nf).
 
-.subckt bias_dev dac sense gate vcas vdd vss w=100 nf=20 shift=4 load=40
+.subckt bias_dev dac sense gate vcas vdd vss w=100 nf=20 shift=4 load=10
 
 * CS copy and its cascode, both at the array's current density
 xcs cs gate vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf} ad={0.15*w} as={0.15*w} pd={w+0.3*nf} ps={w+0.3*nf}

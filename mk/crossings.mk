@@ -14,9 +14,9 @@ crossings: $(SPICE_INIT)/.spiceinit
 	-SPICE_USERINIT_DIR=$(SPICE_INIT) python3 $(ROOT)/tools/corner_deck.py $(ROOT)/benches/vcas_switch.sp --build $(CROSS_BUILD)/vcas_switch $(CROSSINGS) \
 		--max vcas_shift_pct=1 > $(CROSS_BUILD)/vcas_switch.txt 2>&1
 	-SPICE_USERINIT_DIR=$(SPICE_INIT) python3 $(ROOT)/tools/corner_deck.py $(ROOT)/benches/bias_dev_loop.sp --build $(CROSS_BUILD)/bias_dev_loop $(CROSSINGS) \
-		--max ps_phase_lag_deg=120 --max drv_phase_lag_deg=120 > $(CROSS_BUILD)/bias_dev_loop.txt 2>&1
+		$(BIAS_DEV_LOOP_BOUNDS) > $(CROSS_BUILD)/bias_dev_loop.txt 2>&1
 	-SPICE_USERINIT_DIR=$(SPICE_INIT) python3 $(ROOT)/tools/corner_deck.py $(ROOT)/benches/bias_dev_startup.sp --build $(CROSS_BUILD)/bias_dev_startup $(CROSSINGS) \
-		--max startup_rep_us=5 --max startup_drv_us=5 --max step_settle_ns=100 --max end_short_pct=15 > $(CROSS_BUILD)/bias_dev_startup.txt 2>&1
+		$(BIAS_DEV_STARTUP_BOUNDS) > $(CROSS_BUILD)/bias_dev_startup.txt 2>&1
 	-SPICE_USERINIT_DIR=$(SPICE_INIT) python3 $(ROOT)/tools/corner_deck.py $(ROOT)/benches/vrf_detect.sp --build $(CROSS_BUILD)/vrf_detect $(CROSSINGS) \
 		--max rise_v=2.95 > $(CROSS_BUILD)/vrf_detect.txt 2>&1
 	-for corner in ss_cold_high ff_hot_low ff_cap_high ss_cap_low; do \

@@ -36,7 +36,7 @@ The four switches of the replica's cascode gate sit to the right of the array, i
 
 The p and n columns alternate in pairs from each end inwards and the order is mirrored about the centre, so the p side, the n side and the replica all have their centroid on the centre column (tests/test_layout_floorplan.py checks this on the script's column order). A linear gradient along the array therefore cancels for both sides and for the replica against the array, which is what sets N. Gradients across the array are common to every column, because every column spans the same rows.
 
-The columns go in pairs because at every boundary between a p and an n column the two sides' middle strips (sp and sn) run 0.3 um apart over the cascode row. With single columns the extraction put 94 fF between sp and sn, and pairs halve the boundaries. In design runs of the model bench on copies of commit 83150ec this moved the model's IMD3 at tt from -32.92 to -33.37 dBc and at ss_hot from -31.51 to -31.93 dBc (doc/rf_design.md, section Lower IM3 product).
+The columns go in pairs because at every boundary between a p and an n column the two sides' middle strips (sp and sn) run 0.3 um apart over the cascode row. With single columns the extraction put 94 fF between sp and sn, and pairs halve the boundaries. In design runs of the model bench on copies of commit 83150ec (extracted power stage) this moved the model's IMD3 at tt from -32.92 to -33.37 dBc and at ss_hot from -31.51 to -31.93 dBc (doc/rf_design.md, section Lower IM3 product).
 
 The replica is one block of 15 columns at the centre, with array columns on both sides of it. Its columns are drawn exactly like the array's, and only their bus landings differ. Every cascode island has the same diffusion length, and the CS row is one diffusion, so every finger but the outermost sees the same neighbours. The outermost fingers are dummies (one CS pair and one cascode island at each end, every terminal on vss), which LVS drops as shorted devices.
 

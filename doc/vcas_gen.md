@@ -66,7 +66,7 @@ On the circuit of commit 4739392 (gate varactors, the 22 um by 2 um diode), each
 
 Two edges fall inside 50 mV: P1dB at ff_cold 50 mV low (11.75 dBm against 12) and the drain peak at tt 50 mV high (5.51 V against 5.5). Their room is about 29 mV and 44 mV of vcas. ss_hot and ss_cold keep 50 mV either way. The reason the two ends cannot both be widened by the generator is in doc/failures/vcas_corner_symmetry.md.
 
-The two edges were run again on the circuit of commit 9de9d08 (smaller bias copies, array columns in pairs), in the same way: P1dB at ff_cold with vcas 50 mV low is 11.72 dBm (PAE 15.37 %), against 12.29 dBm nominal in its CI run, and the drain peak at tt and 3.6 V with vcas 50 mV high is 5.52 V, against 5.41 V. Their room is about 25 mV and 42 mV of vcas. The other two corners were not run again.
+The two edges were run again on the circuit of commit 9de9d08 (smaller bias copies, array columns in pairs), in the same way, extracted power stage: P1dB at ff_cold with vcas 50 mV low is 11.72 dBm (PAE 15.37 %), against 12.29 dBm nominal in its CI run, and the drain peak at tt and 3.6 V with vcas 50 mV high is 5.52 V, against 5.41 V. Their room is about 25 mV and 42 mV of vcas. The other two corners were not run again.
 
 ### Earlier margin runs (first diode, 7.5 uA/um)
 
