@@ -177,6 +177,11 @@ The architecture was reviewed before design work, and again after the first RF p
      - The driver's DAC node sat at 1.50 to 1.57 V of the 1.62 V supply at ss, so its bias loop lost its gain and the driver drew 2.96 mA at ss_cold against the 3.99 mA of its code. ``make bias-dev`` failed at ss_cold on commit 83150ec.
      - The driver's follower on an 80 um load with shift 34, which puts the node at 1.41 V at ss_cold (doc/failures/driver_dac_compliance.md).
      - ``make bias-dev`` at all four corners: 33.7 to 38.7 dB of loop gain in the driver's loop (doc/bias_dev.md); main in CI.
+   * - drain peak, tt at -40 C
+     - medium
+     - 5.66 V at P1dB with 3.6 V supplies, against 5.5 V.
+     - None yet. Three attempts cost the fast corners' P1dB (doc/failures/drain_peak_cold.md).
+     - Own row drain_peak_cold in CI. Open, pending.
    * - R35
      - high
      - The gm3 sweep held vcas at 2.2 V at every corner, and the power stage sat near its crossing at ff_cold.

@@ -129,20 +129,24 @@ Rows of the project's own configuration:
 |---|---|---|---|---|---|
 | in-band tilt, gain at 2.55 minus 2.45 GHz | -1 to 1 dB | -0.33 dB | +0.59 dB (ss_cold) | transistors | met |
 | phase at the power-stage gates up to P1dB - 3 dB | <= 1 deg | 1.72 deg | 3.36 deg (ss_cold) | transistors | not met |
+| cascode drain peak at P1dB, every RF supply 3.6 V, typical devices at -40 C | <= 5.5 V | | 5.66 V (tt, -40 C) | transistors | not met |
 | vcas settling after the supply ramp | <= 1 us | 0.21 us | 0.40 us (ss_cold) | schematic | met |
 | Iq at -40 and 85 C with the codes of 27 C | <= 10 % | 3.32 % | 6.03 % (ff_cold) | transistors | met |
 | RF supply ramping over 100 us: cycles, Iq error, cal_err | 200, 10 %, 0 | | 97.7, 3.51 % (ff_cold), 0 | transistors and logic | met (ss_hot, ff_cold) |
 | reference 2 us late: cycles, Iq error, cal_err | 200, 10 %, 0 | 97.2, 2.11 %, 0 | 97.6 (ss_hot), 4.70 % (ff_cold), 0 | transistors and logic | met |
 
+The drain peak at typical devices and -40 C is a newer row. Its figure comes from a design run of the power bench on the circuits of commit 25049f3 (`signoff sim signoff/spurcal.toml power --corner tt --at temp=-40 --at vrf=3.6`, extracted power stage), and CI runs it on every landing.
+
 Codes found at the four corners: power stage 35 (tt), 37 (ss_hot), 38 (ss_cold) and 32 (ff_cold), driver 8 more, and tank trim codes 1, 0, 0 and 2. The whole-circuit gain (main) runs with the trim at its reset value of 2, so it is lower than the trimmed small-signal gain at the cap-high corners, and at ss_hot it keeps 1.50 dB above its row (1.03 dB for the least of 20 mismatch samples, doc/iq_mismatch.md). vcas from the model bench is 1.991 V (tt), 2.035 V (ss_hot), 2.039 V (ss_cold) and 1.925 V (ff_cold).
 
-Room at the worst corner of each binding row: IMD3 1.88 dB (ss_hot), P1dB 0.29 dB (ff_cold), PAE 1.66 points (ff_cold), the whole-circuit gain 1.50 dB (ss_hot), the drain peak 0.09 V (tt), small-signal gain 5.91 dB (ss_hot), Iq 5.32 points (ff_cold), Iq over mismatch 8.39 points, calibration time 99.98 cycles, total Iq 15.75 mA. P1dB at ff_cold and the drain peak at tt, with about 25 and 42 mV of vcas room in the margin runs of doc/vcas_gen.md, are short of what a design review accepts: no vcas generator built from tracking devices raises ff_cold without also raising ss_hot's opposite corner, and the calibration target that would move ff_cold's density instead is not built (doc/failures/vcas_corner_symmetry.md). The bias copies now mirror at 1:25 and 1:32, which takes the bias supply vdd at tt from 1.89 to 0.87 mA with the codes held (`make bias-current`, schematic) and returns the driver's DAC to its compliance at ss. Both copies are below the 10 um2 that the architecture asks of a DAC-fed bias device (5.25 and 0.75 um2); doc/bias_dev.md gives the reasons, and the mismatch runs at ss that bound the cost are in doc/iq_mismatch.md.
+Room at the worst corner of each binding row: IMD3 1.88 dB (ss_hot), P1dB 0.29 dB (ff_cold), PAE 1.66 points (ff_cold), the whole-circuit gain 1.50 dB (ss_hot), the drain peak 0.09 V (tt), small-signal gain 5.91 dB (ss_hot), Iq 5.32 points (ff_cold), Iq over mismatch 8.39 points, calibration time 99.98 cycles, total Iq 15.75 mA. The drain peak's own row at typical devices and -40 C has none, 5.66 V against 5.5 V. P1dB at ff_cold and the drain peak at tt, with about 25 and 42 mV of vcas room in the margin runs of doc/vcas_gen.md, are short of what a design review accepts: no vcas generator built from tracking devices raises ff_cold without also raising ss_hot's opposite corner, and the calibration target that would move ff_cold's density instead is not built (doc/failures/vcas_corner_symmetry.md). The bias copies now mirror at 1:25 and 1:32, which takes the bias supply vdd at tt from 1.89 to 0.87 mA with the codes held (`make bias-current`, schematic) and returns the driver's DAC to its compliance at ss. Both copies are below the 10 um2 that the architecture asks of a DAC-fed bias device (5.25 and 0.75 um2); doc/bias_dev.md gives the reasons, and the mismatch runs at ss that bound the cost are in doc/iq_mismatch.md.
 
 ## Not met, and why
 
-The list that CI prints (signoff/pending) holds one row:
+The list that CI prints (signoff/pending) holds two rows:
 
 - The phase at the power-stage gates, a row of our own: 1.68 to 3.36 degrees up to 3 dB below P1dB, against 1 degree. The pfet varactors of circuits/gate_comp.spice took it from 3.97 to 1.72 degrees at tt and gave the model's IMD3 1.3 to 2.5 dB at every corner. What remains is the driver drain's own share, and at ss_cold the varactors sit further below their threshold (doc/rf_design.md, section Gate capacitance compensation).
+- The drain peak at P1dB with every RF supply at 3.6 V and typical devices at -40 C, a row of our own: 5.66 V against the specification's 5.5 V. It is the highest drain peak of tt, ss and ff at -40, 27 and 85 C, followed by 5.41 V at tt and 27 C (design runs of the power bench, doc/failures/drain_peak_cold.md). With each level near P1dB held for 400 ns it is 5.71 V. Cold typical devices carry more current at the vcas that P1dB at ff_cold needs, so the stage saturates later and each drain swings 2.12 V. A vcas that falls toward cold costs ff_cold its P1dB, and clamps on the drains cost P1dB at ff, 85 C and 3.0 V. The cure waits for the calibration target that follows the gm3 crossing, which gives the fast corners their own P1dB room.
 
 The stretch row (IMD3 advantage) gates nothing and is missed at every corner. The power stage's own AM-PM, 3.7 degrees from its gates to its drains by the envelope peak at tt, is not a gate-capacitance effect and the varactors do not touch it; the single stage at its zero crossing keeps the same share (doc/failures/imd3_advantage_am_pm.md).
 
