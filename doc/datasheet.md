@@ -135,11 +135,11 @@ Rows of the project's own configuration:
 | RF supply ramping over 100 us: cycles, Iq error, cal_err | 200, 10 %, 0 | | 97.7, 3.51 % (ff_cold), 0 | transistors and logic | met (ss_hot, ff_cold) |
 | reference 2 us late: cycles, Iq error, cal_err | 200, 10 %, 0 | 97.2, 2.11 %, 0 | 97.6 (ss_hot), 4.70 % (ff_cold), 0 | transistors and logic | met |
 
-The drain peak at typical devices and -40 C is a newer row. Its figure comes from a design run of the power bench on the circuits of commit 25049f3 (`signoff sim signoff/spurcal.toml power --corner tt --at temp=-40 --at vrf=3.6`, extracted power stage), and CI runs it on every landing.
+The drain peak at typical devices and -40 C is a newer row. Its figure comes from a design run of the power bench on the circuits of commit 25049f3 (`signoff sim signoff/spurcal.toml power --corner tt --at temp=-40 --at vrf=3.6`, extracted power stage), and the CI run of commit 1ff416f gave the same 5.662 V.
 
 Codes found at the four corners: power stage 35 (tt), 37 (ss_hot), 38 (ss_cold) and 32 (ff_cold), driver 8 more, and tank trim codes 1, 0, 0 and 2. The whole-circuit gain (main) runs with the trim at its reset value of 2, so it is lower than the trimmed small-signal gain at the cap-high corners, and at ss_hot it keeps 1.50 dB above its row (1.03 dB for the least of 20 mismatch samples, doc/iq_mismatch.md). vcas from the model bench is 1.991 V (tt), 2.035 V (ss_hot), 2.039 V (ss_cold) and 1.925 V (ff_cold).
 
-Room at the worst corner of each binding row: IMD3 1.88 dB (ss_hot), P1dB 0.29 dB (ff_cold), PAE 1.66 points (ff_cold), the whole-circuit gain 1.50 dB (ss_hot), the drain peak 0.09 V (tt), small-signal gain 5.91 dB (ss_hot), Iq 5.32 points (ff_cold), Iq over mismatch 8.39 points, calibration time 99.98 cycles, total Iq 15.75 mA. The drain peak's own row at typical devices and -40 C has none, 5.66 V against 5.5 V. P1dB at ff_cold and the drain peak at tt, with about 25 and 42 mV of vcas room in the margin runs of doc/vcas_gen.md, are short of what a design review accepts: no vcas generator built from tracking devices raises ff_cold without also raising ss_hot's opposite corner, and the calibration target that would move ff_cold's density instead is not built (doc/failures/vcas_corner_symmetry.md). The bias copies now mirror at 1:25 and 1:32, which takes the bias supply vdd at tt from 1.89 to 0.87 mA with the codes held (`make bias-current`, schematic) and returns the driver's DAC to its compliance at ss. Both copies are below the 10 um2 that the architecture asks of a DAC-fed bias device (5.25 and 0.75 um2); doc/bias_dev.md gives the reasons, and the mismatch runs at ss that bound the cost are in doc/iq_mismatch.md.
+Room at the worst corner of each binding row: IMD3 1.88 dB (ss_hot), P1dB 0.29 dB (ff_cold), PAE 1.66 points (ff_cold), the whole-circuit gain 1.50 dB (ss_hot), the drain peak 0.09 V (tt), small-signal gain 5.91 dB (ss_hot), Iq 5.32 points (ff_cold), Iq over mismatch 8.39 points, calibration time 99.98 cycles, total Iq 15.75 mA. The drain peak's own row at typical devices and -40 C has none, with 5.66 V against 5.5 V in the design and CI runs named above. P1dB at ff_cold and the drain peak at tt, with about 25 and 42 mV of vcas room in the margin runs of doc/vcas_gen.md, are short of what a design review accepts: no vcas generator built from tracking devices raises ff_cold without also raising ss_hot's opposite corner, and the calibration target that would move ff_cold's density instead is not built (doc/failures/vcas_corner_symmetry.md). The bias copies now mirror at 1:25 and 1:32, which takes the bias supply vdd at tt from 1.89 to 0.87 mA with the codes held (`make bias-current`, schematic) and returns the driver's DAC to its compliance at ss. Both copies are below the 10 um2 that the architecture asks of a DAC-fed bias device (5.25 and 0.75 um2); doc/bias_dev.md gives the reasons, and the mismatch runs at ss that bound the cost are in doc/iq_mismatch.md.
 
 ## Not met, and why
 
