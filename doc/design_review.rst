@@ -182,6 +182,11 @@ The architecture was reviewed before design work, and again after the first RF p
      - 5.66 V at P1dB with 3.6 V supplies, against 5.5 V.
      - None yet. Three attempts cost the fast corners' P1dB (doc/failures/drain_peak_cold.md).
      - Own row drain_peak_cold in CI. Open, pending.
+   * - vrf_aux trip, sf cold
+     - medium
+     - At sf, -40 C and vdd 1.62 V the rising trip lies above 3.0 V, so bias_ok never releases.
+     - None. The specification binds tt, ss and ff.
+     - Open. Datasheet and bias_ok record narrowed.
    * - R35
      - high
      - The gm3 sweep held vcas at 2.2 V at every corner, and the power stage sat near its crossing at ff_cold.

@@ -4,7 +4,7 @@ The calibration must not start before the replica's mirror has headroom on vrf_a
 
 | signal | source | high when |
 |---|---|---|
-| vrf_ok | vrf_aux detector in bias_ref | vrf_aux above about 2.3 to 2.8 V, with 0.2 V of hysteresis |
+| vrf_ok | vrf_aux detector in bias_ref | vrf_aux above about 2.3 to 2.8 V at tt, ss and ff, with 0.2 V of hysteresis |
 | vcas_ok | cascode-gate generator | vcas within about 2 % of its final value |
 | bias_ok | and2_1 in spurcal_core, to cal_ctrl | both |
 
@@ -23,7 +23,7 @@ Trip points from `make vrf-detect` (benches/vrf_detect.sp, vrf_aux ramped up and
 | ss_cold | 2.767 | 2.545 | 0.222 |
 | ff_cold | 2.315 | 2.124 | 0.191 |
 
-The rising point has to lie between the replica mirror's headroom limit and the lowest RF supply of 3.0 V. In trim searches made while designing (not kept, ngspice's default mode, with the first cut's diode-connected bias devices), the code at tt held at 33 from 2.8 down to 2.5 V of vrf_aux and moved to 34 at 2.4 V and 39 at 2.2 V, and at ss_cold it moved from 35 to 36 at 2.5 V and the search failed at 2.4 V. The trip point follows the res_high_po corner, which is high at ss, where the limit is highest too. The margin to 3.0 V is smallest at ss_hot (0.21 V).
+The rising point has to lie between the replica mirror's headroom limit and the lowest RF supply of 3.0 V. In trim searches made while designing (not kept, ngspice's default mode, with the first cut's diode-connected bias devices), the code at tt held at 33 from 2.8 down to 2.5 V of vrf_aux and moved to 34 at 2.4 V and 39 at 2.2 V, and at ss_cold it moved from 35 to 36 at 2.5 V and the search failed at 2.4 V. The trip point follows the res_high_po corner, which is high at ss, where the limit is highest too. Of the four corners in the table, the margin to 3.0 V is smallest at ss_hot (0.21 V). At the four crossings of doc/crossings.md the rising trip lies between 2.28 and 2.83 V (`make crossings` on the circuits of commit 9de9d08, schematic). These trip points hold at the tt, ss and ff corners. On sf silicon the rising trip climbs as vdd falls and with cold, and at -40 C with vdd at 1.62 V it lies above 3.0 V, so bias_ok is never released and the IP does not calibrate with the RF supplies at 3.0 V.
 
 The sense diode, its copy and the pfet mirror are 4/2 um. They were 2/1 um, with rising trips of 2.603, 2.887, 2.855 and 2.351 V at the four corners, and their mismatch then gave about 0.12 V of trip sigma, so 6 of 20 mismatch samples of main at ss_cold never released bias_ok at 3.0 V. The larger pairs halve that, and the trips fell by 0.04 to 0.09 V with them. The detector's mismatch budget is in Power-stage Iq under mismatch, section Slow-cold mismatch run.
 
@@ -78,7 +78,7 @@ In the runs above, made with vcas_ok tied high, the late-reference case tested l
 
 ## Cost in CI
 
-A run with the 100 us ramp takes 333 to 406 s of CPU, about 2.5 times main, and the late-reference run 75 to 121 s. All eight runs would add about 1900 core-seconds to CI, which the architecture budgets at about 10,000. The late-reference rows therefore run at every corner, and the ramp rows only at ss_hot and ff_cold, with that reason in the configuration. ss_hot has the trip point nearest the lowest RF supply (0.21 V below 3.0 V) and ff_cold the lowest trip point against the mirror's headroom. The tt and ss_cold figures above stay here as the record of the runs left out of CI. Since then KLU, 2 ns clock edges and a 25 ns step limit (doc/failures/ci_wall_time.md) brought the ramp run to 225 s of CPU at ss_hot and 232 s at ff_cold, and the late-reference run to about 80 s, each alone on the machine with `signoff sim`, on the extracted power stage, with the same codes and Iq errors.
+A run with the 100 us ramp takes 333 to 406 s of CPU, about 2.5 times main, and the late-reference run 75 to 121 s. All eight runs would add about 1900 core-seconds to CI, which the architecture budgets at about 10,000. The late-reference rows therefore run at every corner, and the ramp rows only at ss_hot and ff_cold, with that reason in the configuration. Of the four locked corners, ss_hot has the trip point nearest the lowest RF supply (0.21 V below 3.0 V) and ff_cold the lowest trip point against the mirror's headroom. The tt and ss_cold figures above stay here as the record of the runs left out of CI. Since then KLU, 2 ns clock edges and a 25 ns step limit (doc/failures/ci_wall_time.md) brought the ramp run to 225 s of CPU at ss_hot and 232 s at ff_cold, and the late-reference run to about 80 s, each alone on the machine with `signoff sim`, on the extracted power stage, with the same codes and Iq errors.
 
 ## A dip between clock edges
 
