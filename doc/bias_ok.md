@@ -14,7 +14,7 @@ vcas_ok is the cascode-gate generator's own output (doc/vcas_gen.md).
 
 A res_high_po of about 170 kohm (w = 0.35, l = 168) from vrf_aux feeds a diode-connected nfet_01v8. Its current is mirrored up through a pfet pair into a node that a cascoded 10 uA copy of iref pulls down, so the node rises once (vrf_aux - Vgs) / R passes 10 uA. Two minimum inverters make vrf_ok and its complement. While vrf_ok is low, a further 1 uA copy of iref is switched onto the node, so the falling trip point lies about 0.2 V below the rising one. The detector draws about 15 uA from vrf_aux at 3.3 V, and no thin gate sees vrf_aux.
 
-Trip points from `make vrf-detect` (benches/vrf_detect.sp, vrf_aux ramped up and down at 20 mV/us, schematic, sign-off's ngspice settings):
+Trip points from `make vrf-detect` on the circuits of commit 9de9d08 (benches/vrf_detect.sp, vrf_aux ramped up and down at 20 mV/us, schematic, sign-off's ngspice settings):
 
 | corner | rising (V) | falling (V) | hysteresis (V) |
 |---|---|---|---|

@@ -74,12 +74,12 @@ The calibration runs once after every release of rst_n, and again when a tester 
 
 | step | cycles | what happens |
 |---|---|---|
-| wait | 64 | counted from the release of bias_ok, which needs vrf_aux above about 2.5 V at tt and vcas settled |
+| wait | 64 | counted from the release of bias_ok, which needs vrf_aux above the vrf_aux detector's rising trip and vcas settled |
 | end checks | 8 | the comparator must read low at code 1 and high at code 63, or cal_err rises and the sequence restarts |
 | search | 24 | one bit a step from the MSB, 4 cycles a step through a two-flop synchroniser |
 | finish | 2 | half-unit cell on, driver code = power-stage code + 8, cal_done rises |
 
-The vrf_aux detector's rising trip stays below 3.0 V at the tt, ss and ff corners (doc/bias_ok.md, section vrf_aux detector). On sf silicon the rising trip climbs as vdd falls and with cold, and at -40 C with vdd at 1.62 V it lies above 3.0 V, so bias_ok is never released and the IP does not calibrate with the RF supplies at 3.0 V.
+The vrf_aux detector's rising trip is about 2.5 V at tt and stays below 3.0 V at the tt, ss and ff corners (`make vrf-detect` and `make crossings` on the circuits of commit 9de9d08, schematic, in doc/bias_ok.md, section vrf_aux detector). On sf silicon the rising trip climbs as vdd falls and with cold, and at -40 C with vdd at 1.62 V it lies above 3.0 V, so bias_ok is never released and the IP does not calibrate with the RF supplies at 3.0 V.
 
 cal_done therefore rises 98 cycles (9.8 us) after bias_ok is released, or after the reset release when the supplies are already up. The target is N x M x iref = 5.87 x 30 x 50 uA, so 8.8 mA in the power-stage array (10 uA/um). When cal_done rises the replica's cascode gate is switched off, so the replica draws no current in operation. If bias_ok stays low for 4096 cycles (a missing iref, for example), cal_err is raised while the logic keeps waiting; a calibration that completes later clears it.
 
